@@ -13,16 +13,23 @@ Rdd     vdds    vdd     0.1
 Iref    vcc     iref    dc 100u PWL(0 0 1n 100u)
 
 * ------------------------------------------------------------ controls
-* band 9 with vtune at half the logic supply, nearest 13 GHz at typical
-Vb3     b3s     0       dc {vdd_logic} PWL(0 0 1n {vdd_logic})
-Vb2     b2s     0       dc 0
-Vb1     b1s     0       dc 0
-Vb0     b0s     0       dc {vdd_logic} PWL(0 0 1n {vdd_logic})
+* The estimator sets the band code and vtune nearest 13 GHz at its corner
+* by alterparam. Code 9 at half the logic supply is only the default.
+.param code = 9
+.param vtune_level = {vdd_logic/2}
+.param level3 = {vdd_logic*floor(code/8)}
+.param level2 = {vdd_logic*(floor(code/4) - 2*floor(code/8))}
+.param level1 = {vdd_logic*(floor(code/2) - 2*floor(code/4))}
+.param level0 = {vdd_logic*(code - 2*floor(code/2))}
+Vb3     b3s     0       dc {level3} PWL(0 0 1n {level3})
+Vb2     b2s     0       dc {level2} PWL(0 0 1n {level2})
+Vb1     b1s     0       dc {level1} PWL(0 0 1n {level1})
+Vb0     b0s     0       dc {level0} PWL(0 0 1n {level0})
 Rb3     b3s     band3   1k
 Rb2     b2s     band2   1k
 Rb1     b1s     band1   1k
 Rb0     b0s     band0   1k
-Vtn     vtunes  0       dc {vdd_logic/2} PWL(0 0 1n {vdd_logic/2})
+Vtn     vtunes  0       dc {vtune_level} PWL(0 0 1n {vtune_level})
 Rtn     vtunes  vtune   1k
 
 * ------------------------------------------------------------ oscillator

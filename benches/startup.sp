@@ -12,13 +12,14 @@
 * supplies, reference and controls
 * ------------------------------------------------------------------
 * Band 7 (code 0111) with vtune at half the logic supply runs near
-* 12.7 GHz at the typical corner.
+* 12.7 GHz at the typical corner. The dc values set the operating point
+* of the noise run, and the transient starts from rest on the ramps.
 .param vtune_level = {vdd_logic/2}
 
-Vcc     vcc     0  pwl(0 0 1n {vdd})
-Vdd     vdd     0  pwl(0 0 1n {vdd_logic})
-Iref    vcc     iref  pwl(0 0 1n 100u)
-Vtune   vtune_source 0 pwl(0 0 1n {vtune_level})
+Vcc     vcc     0  dc {vdd} pwl(0 0 1n {vdd})
+Vdd     vdd     0  dc {vdd_logic} pwl(0 0 1n {vdd_logic})
+Iref    vcc     iref  dc 100u pwl(0 0 1n 100u)
+Vtune   vtune_source 0 dc {vtune_level} pwl(0 0 1n {vtune_level})
 Rtune   vtune_source vtune 1k
 
 * band code 0111 from kit cells on the logic supply
@@ -36,6 +37,36 @@ Xdut vcc vdd 0 iref vtune b3 b2 b1 b0 outp outn div_out sacvco
 
 * 100 ohm differential receiver off chip
 Rload   outp outn 100
+
+* ------------------------------------------------------------------
+* start-up noise
+* ------------------------------------------------------------------
+* Independent seeded noise on each side of the tank, sized as in the
+* one-band bench: sigma = inoise / sqrt(4 ts) for samples held for
+* ts = 5 ps. The deviation is the one that a .noise run of this circuit
+* gave at the typical corner (8.2 uA in band 7). It is typed in, because
+* the counter's co-simulation reports mismatched ports in an .ac or
+* .noise run, which voids the run. The density moves by some 20 % over
+* the corners, which moves t90 by far less than its margin.
+Inp     0       xdut.tp dc 0    trrandom(2 5p 0 8.2u 0)
+Inn     0       xdut.tn dc 0    trrandom(2 5p 0 8.2u 0)
+
+* Seeded white noise across every latch output, at the density of the
+* prescaler bench but held for 5 ps (sigma over sqrt(5)), so that no
+* symmetric latch node is left to settle by itself. Samples of 1 ps
+* doubled the run time of the whole circuit.
+Imaster1 xdut.xpre.xstage1.mp xdut.xpre.xstage1.mn dc 0 trrandom(2 5p 0 5.37u 0)
+Islave1  xdut.xpre.q1p        xdut.xpre.q1n        dc 0 trrandom(2 5p 0 5.37u 0)
+Imaster2 xdut.xpre.xstage2.mp xdut.xpre.xstage2.mn dc 0 trrandom(2 5p 0 4.47u 0)
+Islave2  xdut.xpre.q2p        xdut.xpre.q2n        dc 0 trrandom(2 5p 0 4.47u 0)
+Imaster3 xdut.xpre.xstage3.mp xdut.xpre.xstage3.mn dc 0 trrandom(2 5p 0 3.13u 0)
+Islave3  xdut.xpre.q3p        xdut.xpre.q3n        dc 0 trrandom(2 5p 0 3.13u 0)
+Imaster4 xdut.xpre.xstage4.mp xdut.xpre.xstage4.mn dc 0 trrandom(2 5p 0 2.5u 0)
+Islave4  xdut.xpre.q4p        xdut.xpre.q4n        dc 0 trrandom(2 5p 0 2.5u 0)
+Imaster5 xdut.xpre.xstage5.mp xdut.xpre.xstage5.mn dc 0 trrandom(2 5p 0 2.5u 0)
+Islave5  xdut.xpre.q5p        xdut.xpre.q5n        dc 0 trrandom(2 5p 0 2.5u 0)
+Imaster6 xdut.xpre.xstage6.mp xdut.xpre.xstage6.mn dc 0 trrandom(2 5p 0 2.5u 0)
+Islave6  xdut.divp            xdut.divn            dc 0 trrandom(2 5p 0 2.5u 0)
 
 * ------------------------------------------------------------------
 * counter in Icarus, enable driven directly from 25 to 45 ns

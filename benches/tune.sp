@@ -59,8 +59,8 @@ Rb1     b1s     band1   1k
 Rb0     b0s     band0   1k
 
 * vtune steps                   low                mid                        high
-Vtn     vtunes  0       dc 0.1  pwl(0 0 1n 0.1 11.0n 0.1 11.2n {vdd_logic/2}
-+                               14.0n {vdd_logic/2} 14.2n {vdd_logic-0.1})
+Vtn     vtunes  0       dc 0.1  pwl(0 0 1n 0.1 16.0n 0.1 16.2n {vdd_logic/2}
++                               19.0n {vdd_logic/2} 19.2n {vdd_logic-0.1})
 Rtn     vtunes  vtune   1k
 
 * ------------------------------------------------------------------
@@ -86,11 +86,16 @@ set bands = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 set cmbands = ( 0 7 15 )
 
 * ------------------------------------------------------------------ results
-* Windows of 2 ns follow the start-up and each vtune step.
+* Windows of 2 ns follow the start-up and each vtune step. The first
+* opens at 14 ns, because the lowest bands at the slow corner take some
+* 12 ns to settle from rest.
 setplot const
-compose window_start values 9.0e-9 12.0e-9 15.0e-9
-compose window_stop values 11.0e-9 14.0e-9 17.0e-9
-let tstop = 17.0e-9
+compose window_start values 14.0e-9 17.0e-9 20.0e-9
+compose window_stop values 16.0e-9 19.0e-9 22.0e-9
+* The run ends half a noise sample after the last window. Ending on the
+* 5 ps grid of the noise samples stopped the slow corner with 'timestep
+* too small' at the stop time.
+let tstop = 22.0025e-9
 let f_vtune = vector(48)*0
 let amp_vtune = vector(48)*0
 let swing_vtune = vector(48)*0
@@ -265,10 +270,6 @@ foreach code $bands
   let t90_band[index] = {$tranplot}.t90*1e9
 
   * stress probes
-  * The probes hold one unit of each bank bit (probes.tcl -copies). The
-  * units of one bit are identical circuits on the same gate, level and
-  * tank nets, with no mismatch in this bench, so they carry exactly the
-  * same waveforms.
   setplot $tranplot
 .endc
 .include $ROOT/build/probes/tune.meas
@@ -313,6 +314,13 @@ let margin_min = vecmin(margin_band)
 let vce_peak_v = vecmax(vce_band)
 let lv_peak_v = vecmax(lv_band)
 let cm_conductance_ms = cm_min
+
+* A band whose start-up time was not found reads as 1000 ns.
+let t90_max_ns = vecmax(t90_band)
+if vecmin(t90_band) <= 0
+  echo "tune: a band without a start-up time"
+  let t90_max_ns = 1000
+end
 
 * Overlap of band k's top with band k+1's bottom, as a share of the
 * smaller fine-tune span. A negative value is a gap. Frequency must
@@ -366,5 +374,6 @@ echo "lv_peak_v = $&lv_peak_v"
 echo "amp_min_v = $&amp_min_v"
 echo "amp_max_v = $&amp_max_v"
 echo "margin_min = $&margin_min"
+echo "t90_max_ns = $&t90_max_ns"
 .endc
 .end

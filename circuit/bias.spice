@@ -2,7 +2,7 @@
 * bias.spice  reference mirrors and replica base bias
 * ------------------------------------------------------------------
 
-.subckt bias iref vb vbt vbn vcc gnd
+.subckt bias iref vb vbt vbn vbc vcc gnd
 
 * reference, 100 uA at 0.65 V degeneration
 XQref   iref    iref    eref    gnd     npn13G2 Nx=1
@@ -22,7 +22,11 @@ XRb     vcc     vb      gnd     rppd w=1u l=8.8u b=0
 XQrep   vb      vb      erep    gnd     npn13G2 Nx=1
 XRrs    erep    gnd     gnd     rppd w=1u l=52.8u b=0
 
-* vbn, eight hv diode units at 100 uA each
+* vbn, eight hv diode units at 100 uA each, and vbc, one unit for the
+* core's stepped legs
+* vbc has a line of its own because vbn carries about 2 pF of load gates
+* and settles in some 5 ns at the slow corner, which delayed the core
+* current in the low bands past the first measuring window.
 * The loads hang about 2 pF of gate on vbn. Four units fed from one
 * reference leg still took some 8 ns at the slow corner, so the
 * reference leg is doubled as well.
@@ -40,6 +44,8 @@ XMpm5   vbn     pgate   vcc     vcc     sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=
 XMpm6   vbn     pgate   vcc     vcc     sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMpm7   vbn     pgate   vcc     vcc     sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMpm8   vbn     pgate   vcc     vcc     sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMpc    vbc     pgate   vcc     vcc     sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMnc    vbc     vbc     gnd     gnd     sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMn1    vbn     vbn     gnd     gnd     sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMn2    vbn     vbn     gnd     gnd     sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMn3    vbn     vbn     gnd     gnd     sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u

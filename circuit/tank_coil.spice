@@ -7,16 +7,16 @@
 
 .subckt tank_coil tp tn vcc gnd
 
-* coupled halves, 0.356 nH a side differential
+* coupled halves, 0.322 nH a side differential
 * L2 is written from the tap side, so the differential mode sees L(1+k)
 * and the common mode L(1-k).
-L1      tp      lossp   0.2376n
-L2      lossn   tn      0.2376n
+L1      tp      lossp   0.2146n
+L2      lossn   tn      0.2146n
 K12     L1      L2      0.5
 
 * series loss for Q of 12 at 13 GHz
-Rsp     lossp   tap     2.43
-Rsn     lossn   tap     2.43
+Rsp     lossp   tap     2.194
+Rsn     lossn   tap     2.194
 
 * winding capacitance
 Cwp     tp      gnd     10f

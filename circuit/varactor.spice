@@ -5,8 +5,10 @@
 .subckt varactor tp tn vtune vdd gnd
 
 * coupling
-XCcp    tp      gp      cap_cmim w=5.5u l=5.5u
-XCcn    tn      gn      cap_cmim w=5.5u l=5.5u
+* 6 um rather than 5.5 um, because the drawn gate nodes carry some 6 fF
+* of wiring that the span would otherwise lose.
+XCcp    tp      gp      cap_cmim w=6u l=6u
+XCcn    tn      gn      cap_cmim w=6u l=6u
 
 * MOS pair, source and drain on vtune
 * The gate area is doubled against the coupling MIM, so the gate takes
@@ -31,9 +33,5 @@ XRmt    vdd     vmid    gnd     rppd w=1u l=5.4u b=0
 XRmb    vmid    gnd     gnd     rppd w=1u l=2.1u b=0
 XCvg    vg      gnd     cap_cmim w=18u l=18u
 XCvm    vmid    gnd     cap_cmim w=8u l=8u
-
-* wiring
-XCwp    tp      gnd     cparasitic c=3f
-XCwn    tn      gnd     cparasitic c=3f
 
 .ends varactor

@@ -22,10 +22,4 @@ XCf2n   en      gnd     cap_cmim w=19u l=19u
 * resistor gives a time constant of about 0.35 ns.
 XCb     vb      vcc     cap_cmim w=10u l=10u
 
-* wiring
-XCwp    tp      gnd     cparasitic c=4f
-XCwn    tn      gnd     cparasitic c=4f
-XCwep   ep      gnd     cparasitic c=3f
-XCwen   en      gnd     cparasitic c=3f
-
 .ends vco_core

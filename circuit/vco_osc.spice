@@ -6,8 +6,8 @@
 
 Xcoil   tp tn vcc gnd                           tank_coil
 Xcore   tp tn ep en vb vcc gnd                  vco_core
-Xtail   ep en vbt band3 gnd                     vco_tail
-Xbias   iref vb vbt vbn vcc gnd                 bias
+Xtail   ep en vbt vbc band3 band2 gnd           vco_tail
+Xbias   iref vb vbt vbn vbc vcc gnd             bias
 Xbank   tp tn band3 band2 band1 band0 vdd gnd   cap_bank
 Xvar    tp tn vtune vdd gnd                     varactor
 

@@ -1,10 +1,10 @@
 * ------------------------------------------------------------------
-* vco_tail.spice  degenerated npn tail with band3 leg
+* vco_tail.spice  degenerated npn tail with band-stepped legs
 * ------------------------------------------------------------------
-* The extra leg runs in the lower bands (band3 low), where the tank
-* resistance and the core's efficiency are lower.
+* The tank resistance grows with frequency, so the current steps down
+* with band3 and band2 to hold the core amplitude.
 
-.subckt vco_tail ep en vbt band3 gnd
+.subckt vco_tail ep en vbt vbc band3 band2 gnd
 
 * main legs, about 1.5 mA at 0.54 V across the degeneration
 XQtp    ep      vbt     tep     gnd     npn13G2 Nx=2
@@ -12,17 +12,29 @@ XQtn    en      vbt     ten     gnd     npn13G2 Nx=2
 XRtp    tep     gnd     gnd     rppd w=2u l=2.4u b=0
 XRtn    ten     gnd     gnd     rppd w=2u l=2.4u b=0
 
-* extra legs, about 0.4 mA
+* stepped legs, mirrors of the 100 uA vbc unit (10u/0.5u)
 * An off npn leg would hold the full emitter voltage plus swing (1.64 V)
-* across its collector and emitter, so the extra legs are hv MOS.
-XMxp    ep      vbx     txp     gnd     sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMxn    en      vbx     txn     gnd     sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XRxp    txp     gnd     gnd     rppd w=1u l=1.7u b=0
-XRxn    txn     gnd     gnd     rppd w=1u l=1.7u b=0
+* across its collector and emitter, so the legs are hv MOS. Their gates
+* come from vbc rather than vbt, so that the leg current follows the
+* reference over the corners and not the hv threshold.
+* band3 legs about 0.4 mA, band2 legs about 0.19 mA. Centring each group
+* of bands in the amplitude window asked 0.34 mA of the band3 legs. They
+* carry more for the start-up margin of the lowest bands at the slow
+* corner, which the bank's on-state loss sets when cold, and less than
+* that margin asks, because the core's Vce at -20 C and 2.75 V in the
+* fast corner's bands 0 to 3 comes within 20 mV of 1.5 V.
+XM3p    ep      vbx3    gnd     gnd     sg13_hv_nmos w=40u l=0.5u ng=8 as=10p ad=7.5p ps=48.3u pd=35u
+XM3n    en      vbx3    gnd     gnd     sg13_hv_nmos w=40u l=0.5u ng=8 as=10p ad=7.5p ps=48.3u pd=35u
+XM2p    ep      vbx2    gnd     gnd     sg13_hv_nmos w=18.7u l=0.5u ng=4 as=5.3p ad=3.5p ps=24.7u pd=15.4u
+XM2n    en      vbx2    gnd     gnd     sg13_hv_nmos w=18.7u l=0.5u ng=4 as=5.3p ad=3.5p ps=24.7u pd=15.4u
 
-* leg select, hv devices because vbt sits above the logic supply
-XMxon   vbx     band3   vbt     vbt     sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMxoff  vbx     band3   gnd     gnd     sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* leg select, a band bit low connects its legs to vbc
+* vbc sits near 1 V, so the pmos has little gate drive when cold. At
+* 2 um it took over 10 ns at the slow corner to charge the leg gates.
+XMs3on  vbx3    band3   vbc     vbc     sg13_hv_pmos w=20u l=0.45u ng=4 as=5.1p ad=3.4p ps=26.7u pd=14.8u
+XMs3off vbx3    band3   gnd     gnd     sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs2on  vbx2    band2   vbc     vbc     sg13_hv_pmos w=20u l=0.45u ng=4 as=5.1p ad=3.4p ps=26.7u pd=14.8u
+XMs2off vbx2    band2   gnd     gnd     sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wiring
 XCwtp   ep      gnd     cparasitic c=2f

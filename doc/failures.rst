@@ -79,6 +79,61 @@ Three attempts (larger varactor gate area with a lower bias, bank drivers
 scaled by bit weight, a MIM bypass on the gate nodes) brought the figure
 from 1.436 V to 1.342 V. The row is still missed and stays pending.
 
+**sg13_lv stress at the fast corner, fourth attempt.** Each switch gate
+was fed through its own 5 kohm rppd, so that the gate follows the switch
+nodes at the carrier and the gate line behind it stays at DC. The drivers
+then saw no ripple, but the on switch gate rode some 23 mV of common-mode
+ripple above the 1.32 V line and the switch itself peaked at 1.343 V. A
+gate-line divider to 0.93 of the logic supply with a MIM on the line took
+the switch under the limit, and the peak moved to the first driver
+inverter at 1.321 V, where a vtune step kicked the band input (1 kohm from
+the bench) by 1.4 mV through the tail's leg-select gates. Drivers built
+of hv devices removed every lv gate from the band inputs (1.25 V at the
+fast corner), but at 1.08 V and -20 C the hv inverters left the switch
+gates too low and band 0 did not start at the slow corner. An hv input
+stage followed by lv stages peaked at 1.321 V on the lv stages, whose
+inputs sit at a rail too. The divider also cost on-state Q when cold
+(start-up margin of band 0 at the slow corner 1.385 at 0.97 against
+1.434 without it). The bank keeps lv drivers, a divider to 0.985 with a
+MIM on each gate line, and a 5 kohm rppd into each switch gate. With the
+logic supply equal to the limit, any lv inverter on vdd sits at exactly
+1.32 V, so the row stays missed by the millivolts of ripple on its rails.
+
+**Amplitude window over bands and corners.** The tail current now steps
+with band3 and band2. The first version mirrored its stepped legs from
+vbn, which carries some 2 pF of load gates and settles in about 5 ns at
+the slow corner, so the low bands were still growing in the first window
+(0.29 V). A line of its own (vbc) with a 2 um leg-select pmos was still
+slow, because vbc sits near 1 V and the pmos had little gate drive when
+cold. At 20 um the legs settle, and each group of four bands is centred
+near 0.45 V at the typical corner. The window is still missed (0.363 to
+0.56 V on the schematic), because at one band the tank resistance moves
+by 1.2 to 1.25 between the slow and fast corners with the MIM corner,
+against a window of 1.25, and a group adds 1.08 over its bands and 1.05
+over vtune. Only a current that follows the MIM corner, which the
+amplitude loop of later work gives, can hold it.
+
+**Band range lost to the drawn bank.** The first drawn bank put 3.8 fF
+between the two switch nodes of each unit from the interleaved Metal1
+strips of its seven fingers, which counts twice in differential mode and
+adds to every off unit. The typical range fell from 11.53 to 14.18 GHz on
+the schematic to 11.36 to 13.19 GHz, a ratio of 1.161 against the 1.20
+that coverage at both corners needs. The switch drain strips are now
+contacted on the upper half of the finger and the source strips on the
+lower half, which leaves 1.1 fF between the nodes and brings the unit
+step from 4.61 back to 5.27 fF.
+
+**Varactor span after extraction.** The drawn gate nodes carry some 6 fF
+of wiring, which took the span from 1.30 to 1.12 unit steps at the slow
+corner. The coupling MIMs went from 5.5 to 6 um, and the extracted span
+is 1.34 to 1.44 unit steps.
+
+**Varactor Q limit.** The first limit (Q of 20) came from a loss budget
+that left out the plan's allowance of about 3 dB of phase noise for the
+small bias resistors. The 0.15 ns ramp rule holds the varactor's gate
+bias resistors at 1.1 kohm, and they set its Q near 6. The limit now
+follows that allowance (Q of 4).
+
 **ngspice heap crash in the tune loop.** ngspice 45 stopped with a
 corrupted heap in the sixteen-band transient loop, first when the probe
 file was sourced inside the loop, later when plots were destroyed one by
@@ -151,7 +206,34 @@ the typical corner rose from 0.497 V to 0.522 V, above its 0.50 V row.
 prescaler at the 0.40 V target, while the tune bench finds 0.377 V in band
 0 at the slow corner. The drive is now 0.37 V.
 
+**Phase-noise estimate lost its search result.** The band search's
+result was kept in a variable that the injection step later reused for
+its crossings, and the estimate stopped while printing. The variable was
+renamed, and a test now runs the search end to end on an ideal
+oscillator with a band code and vtune.
+
+**First window of the tune bench not settled.** On the extracted
+netlists the lowest bands at the slow corner take some 10 ns to start,
+so the window at 9 ns read band 1 above band 2 and the overlap as -100 %.
+The windows now open at 14, 17 and 20 ns, after the slow corner's band 0
+reached 90 % at 12 ns with the larger bank units.
+
+**Tune run stopped at its stop time.** At the slow corner one band ended
+with 'timestep too small' in a bias transistor exactly at 22 ns, which is
+also a breakpoint of the 5 ps noise samples. The run now ends half a
+sample later.
+
+**Whole-circuit run voided by the co-simulation.** The startup bench sized
+its tank noise from an .ac and a .noise run, as the one-band bench does.
+In those runs the counter's co-simulation reports mismatched port counts,
+which voids the run, and its twelve 1 ps latch noise sources doubled its
+time, so that it ran past 30 minutes. The tank noise is now the deviation
+that the .noise run gave at the typical corner, typed into the bench, and
+the latch noise is held for 5 ps at the same density.
+
 **Phase-noise bench away from 13 GHz.** Band 7 at mid vtune ran at
 12.42 GHz at the typical corner after the tank changed. With the lighter
-loads band 10 ran at 13.20 GHz, and the bench now uses band 9, one step
-lower.
+loads band 10 ran at 13.20 GHz, and the bench used band 9, one step
+lower. Band 9 was still not the band nearest 13 GHz at the slow and fast
+corners (band 12 and band 6 there), so the estimator now finds the band
+and vtune nearest 13 GHz at its own corner by a short search.

@@ -261,6 +261,31 @@ proc isf::device_terms {devices gamma_p gamma_n} {
     return $terms
 }
 
+# Share of the total of each device, in %, largest first, as pairs
+# {name share}. The shares are those of the sum that phase_noise takes.
+proc isf::contributions {devices gamma_p gamma_n} {
+    set parts {}
+    set total 0.0
+    foreach device $devices {
+        set part 0.0
+        foreach term [device_terms [list $device] $gamma_p $gamma_n] {
+            lassign $term gamma density
+            set part [expr {$part + [mean_square $gamma] * $density}]
+        }
+        lappend parts [list [lindex $device 0] $part]
+        set total [expr {$total + $part}]
+    }
+    if {$total <= 0} {
+        error "the noise sources sum to zero"
+    }
+    set result {}
+    foreach pair [lsort -real -decreasing -index 1 $parts] {
+        lassign $pair name part
+        lappend result [list $name [expr {100.0 * $part / $total}]]
+    }
+    return $result
+}
+
 # ------------------------------------------------------------------
 # noise file
 # ------------------------------------------------------------------

@@ -3,11 +3,14 @@
 # pnoise.tcl  phase-noise estimate from the ISF and .noise
 # ------------------------------------------------------------------
 #
-# usage: tclsh scripts/pnoise.tcl ?-settle SECONDS? FRAGMENT
+# usage: tclsh scripts/pnoise.tcl ?-settle SECONDS? ?-search? FRAGMENT
 #
 # FRAGMENT is an oscillator deck fragment with tank nodes tp and tn that
 # starts from rest. The kit header and the cells come from SIGNOFF_HEADER
-# and SIGNOFF_NETLIST, and the work is done in SIGNOFF_DIR.
+# and SIGNOFF_NETLIST, and the work is done in SIGNOFF_DIR. With -search
+# the fragment sets its band from the parameter code and its fine tune
+# from vtune_level, and the estimate runs at the band and vtune nearest
+# 13 GHz at the corner of the run.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here wavefile.tcl]
@@ -21,6 +24,7 @@ namespace eval pnoise {
     variable fraction    0.95
     variable charge_part 0.02
     variable check_slot  0
+    variable search_count 0
 }
 
 # ------------------------------------------------------------------
@@ -60,6 +64,41 @@ proc pnoise::parse_listing {text} {
         dict set devices $name $nodes
     }
     return [list $devices [lsort -unique $supplies]]
+}
+
+# Device name to kind (npn, mos, rppd, resistor, capacitor or other),
+# from the model that 'listing e' prints on each line.
+proc pnoise::device_kinds {text} {
+    set kinds [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*\d+\s*:\s*([a-z]\S*)\s+(.*)$} $line -> name rest]} {
+            continue
+        }
+        set model ""
+        foreach token [regexp -all -inline {\S+} $rest] {
+            if {[string match *=* $token]} {
+                break
+            }
+            set model $token
+        }
+        set model [string tolower $model]
+        switch -glob -- $model {
+            *npn*    { set kind npn }
+            *rppd*   { set kind rppd }
+            *res_*   { set kind resistor }
+            *sg13_*  - *psp* - *nmos* - *pmos* { set kind mos }
+            *cmim*   { set kind capacitor }
+            default {
+                switch -- [string index $name 0] {
+                    r       { set kind resistor }
+                    c       { set kind capacitor }
+                    default { set kind other }
+                }
+            }
+        }
+        dict set kinds $name $kind
+    }
+    return $kinds
 }
 
 # Breadth-first distance of every node from start, not passing supplies.
@@ -261,6 +300,114 @@ proc pnoise::differential_crossings {path} {
     return [list $data [wavefile::crossings [wavefile::column $data time] $values 0.0 rise]]
 }
 
+# Count, summed density and share in % of the rppd devices, from the
+# shares that isf::contributions gives. ngspice can leave a resistor
+# model silent in .noise, so rppd devices that are present but give no
+# density at all fail.
+proc pnoise::rppd_noise {shares kinds densities} {
+    set count 0
+    set density 0.0
+    set total 0.0
+    foreach pair $shares {
+        lassign $pair device share
+        if {[dict exists $kinds $device] && [dict get $kinds $device] eq "rppd"} {
+            incr count
+            set density [expr {$density + [dict get $densities $device]}]
+            set total [expr {$total + $share}]
+        }
+    }
+    if {$count > 0 && $density <= 0} {
+        error "the $count rppd resistors give no noise in .noise"
+    }
+    return [list $count $density $total]
+}
+
+# ------------------------------------------------------------------
+# band and vtune search
+# ------------------------------------------------------------------
+
+# Band code and vtune nearest the target frequency. measure is a command
+# prefix that returns the oscillation frequency for a code and a vtune.
+# Codes are stepped from start at mid vtune by the measured frequency
+# ratio of one code (first taken as ratio), at most four times. vtune
+# then moves from mid by the slope of a second run, within low and high.
+# Returns a dict of code, vtune, frequency and the runs made.
+proc pnoise::search {measure start low mid high {target 13e9} {ratio 1.012} {codes 16}} {
+    set runs {}
+    set code $start
+    set frequencies [dict create]
+    for {set step 0} {$step < 4} {incr step} {
+        set frequency [{*}$measure $code $mid]
+        lappend runs [list $code $mid $frequency]
+        dict set frequencies $code $frequency
+        set known [lsort -integer [dict keys $frequencies]]
+        if {[llength $known] > 1} {
+            set first [lindex $known 0]
+            set last [lindex $known end]
+            set spread [expr {[dict get $frequencies $last] / [dict get $frequencies $first]}]
+            if {$spread <= 1.0} {
+                error "the frequency does not rise with the band code\
+                    ([format %.4g [dict get $frequencies $first]] Hz at code $first,\
+                    [format %.4g [dict get $frequencies $last]] Hz at code $last)"
+            }
+            set ratio [expr {pow($spread, 1.0 / ($last - $first))}]
+        }
+        set next [expr {$code + round(log($target / $frequency) / log($ratio))}]
+        set next [expr {max(0, min($codes - 1, $next))}]
+        if {[dict exists $frequencies $next]} {
+            break
+        }
+        set code $next
+    }
+    set best ""
+    dict for {candidate frequency} $frequencies {
+        if {$best eq "" || abs($frequency - $target) < abs([dict get $frequencies $best] - $target)} {
+            set best $candidate
+        }
+    }
+    set code $best
+    set frequency [dict get $frequencies $code]
+
+    # fine tune by the local slope
+    set other [expr {$frequency < $target ? min($high, $mid + 0.25) : max($low, $mid - 0.25)}]
+    set other_frequency [{*}$measure $code $other]
+    lappend runs [list $code $other $other_frequency]
+    set slope [expr {($other_frequency - $frequency) / ($other - $mid)}]
+    if {$slope <= 0} {
+        error "the frequency does not rise with vtune in code $code\
+            ([format %.4g $frequency] Hz at $mid V, [format %.4g $other_frequency] Hz at $other V)"
+    }
+    set vtune [expr {max($low, min($high, $mid + ($target - $frequency) / $slope))}]
+    set vtune [expr {round($vtune * 1000.0) / 1000.0}]
+    if {abs($vtune - $other) < 1e-3} {
+        set frequency $other_frequency
+    } elseif {abs($vtune - $mid) >= 1e-3} {
+        set frequency [{*}$measure $code $vtune]
+        lappend runs [list $code $vtune $frequency]
+    }
+    return [dict create code $code vtune $vtune frequency $frequency runs $runs]
+}
+
+# Frequency of the fragment at one code and vtune, from a short transient
+# that starts from rest, over the cycles after from.
+proc pnoise::measure_frequency {directory fragment root seed code vtune {from 10e-9} {stop 14e-9}} {
+    variable search_count
+    set name search[incr search_count]
+    set deck [deck_head "pnoise band search" $fragment $root]
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\n" \
+        [transient $name [list code $code vtune_level $vtune] $seed 1e-12 $stop "v(tp) v(tn)"] \
+        "\nquit\n.endc\n.end\n"
+    run $directory $name $deck
+    lassign [differential_crossings $name.txt] data crossings
+    set settled [lrange $crossings [isf::crossing_after $crossings $from] end]
+    if {[llength $settled] < 21} {
+        error [format "code %d at vtune %.3f V gives %d cycles after %.3g s, too few\
+            for a frequency (the oscillator has not started)" $code $vtune \
+            [expr {max(0, [llength $settled] - 1)}] $from]
+    }
+    return [expr {1.0 / [isf::period $settled]}]
+}
+
 # ------------------------------------------------------------------
 # estimate
 # ------------------------------------------------------------------
@@ -275,17 +422,20 @@ proc pnoise::main {arguments} {
     variable check_slot
 
     set settle 30e-9
+    set search 0
     set positional {}
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
         if {$word eq "-settle"} {
             set arguments [lassign $arguments settle]
+        } elseif {$word eq "-search"} {
+            set search 1
         } else {
             lappend positional $word
         }
     }
     if {[llength $positional] != 1} {
-        error "usage: pnoise.tcl ?-settle SECONDS? FRAGMENT"
+        error "usage: pnoise.tcl ?-settle SECONDS? ?-search? FRAGMENT"
     }
     if {![string is double -strict $settle] || $settle <= 0} {
         error "settling time '$settle' is not a positive number of seconds"
@@ -305,6 +455,29 @@ proc pnoise::main {arguments} {
     cd $directory
     set seed [seed]
 
+    # ---------------------------------------------------------------
+    # band and vtune nearest 13 GHz at this corner
+    # ---------------------------------------------------------------
+    # Every later run carries the chosen code and vtune by alterparam.
+    set setting {}
+    if {$search} {
+        if {![info exists ::env(SIGNOFF_VDD_LOGIC)]
+                || ![string is double -strict $::env(SIGNOFF_VDD_LOGIC)]} {
+            error "SIGNOFF_VDD_LOGIC is not set, so the vtune range is unknown"
+        }
+        set logic $::env(SIGNOFF_VDD_LOGIC)
+        set chosen [search [list pnoise::measure_frequency $directory $fragment $root $seed] \
+            8 0.1 [expr {$logic / 2.0}] [expr {$logic - 0.1}] $target]
+        set setting [list code [dict get $chosen code] vtune_level [dict get $chosen vtune]]
+    }
+    set alters ""
+    foreach {parameter value} $setting {
+        append alters "alterparam $parameter=$value\n"
+    }
+    if {$alters ne ""} {
+        append alters "reset\n"
+    }
+
     # The transient covers the settling, the injection slots and a margin,
     # with a period of 1/13 GHz assumed until the first run measures it.
     set guess [expr {1.0 / $target}]
@@ -321,16 +494,18 @@ proc pnoise::main {arguments} {
         ".control\n" \
         "set wr_singlescale\n" \
         "set wr_vecnames\n" \
+        $alters \
         "listing e\n" \
         "ac lin 1 [expr {4 * $target}] [expr {4 * $target}]\n" \
         "let node_capacitance = -1 / (2 * pi * real(frequency) * imag(v(tp)))\n" \
         "echo node_capacitance = \$&node_capacitance\n" \
-        [transient reference {} $seed $step $stop "v(tp) v(tn)"] "\n" \
+        [transient reference $setting $seed $step $stop "v(tp) v(tn)"] "\n" \
         "quit\n" \
         ".endc\n.end\n"
     set log [run $directory reference $deck]
 
     lassign [parse_listing $log] devices supplies
+    set kinds [device_kinds $log]
     set halves [halves $devices $supplies]
     lassign [differential_crossings reference.txt] reference_data crossings
     set times [wavefile::column $reference_data time]
@@ -413,6 +588,7 @@ proc pnoise::main {arguments} {
         "Iother 0 tn [pulses [list $other_time] $charge $width other]" \
         "Iprobe 0 tp dc 0 ac 1" ""] \n]
     set noise_lines [join [list \
+        [string trimright $alters] \
         "set filetype=ascii" \
         "noise v(tp,tn) Iprobe lin 2 $carrier [expr {$carrier * 1.001}] 1" \
         "setplot noise1" \
@@ -422,10 +598,10 @@ proc pnoise::main {arguments} {
         [string trimright $prints]] \n]
     set jobs [list \
         [list $noise_lines] \
-        [list [transient undisturbed {full 0 half 0 other 0} $seed $step $stop $saves]] \
-        [list [transient sequence {full 1 half 0 other 0} $seed $step $stop "v(tp) v(tn)"]] \
-        [list [transient half {full 0 half 1 other 0} $seed $step $short_stop "v(tp) v(tn)"]] \
-        [list [transient other {full 0 half 0 other 1} $seed $step $short_stop "v(tp) v(tn)"]]]
+        [list [transient undisturbed [concat $setting {full 0 half 0 other 0}] $seed $step $stop $saves]] \
+        [list [transient sequence [concat $setting {full 1 half 0 other 0}] $seed $step $stop "v(tp) v(tn)"]] \
+        [list [transient half [concat $setting {full 0 half 1 other 0}] $seed $step $short_stop "v(tp) v(tn)"]] \
+        [list [transient other [concat $setting {full 0 half 0 other 1}] $seed $step $short_stop "v(tp) v(tn)"]]]
     set count [workers]
     set bodies [lrepeat $count {}]
     set index 0
@@ -521,6 +697,7 @@ proc pnoise::main {arguments} {
     # Shot noise of a bipolar device follows its collector current, which
     # is sampled at each injection phase and averaged over ten cycles.
     set weighted {}
+    set weighting [dict create]
     set report {}
     foreach device $all_devices {
         set density [dict get $densities $device]
@@ -543,15 +720,38 @@ proc pnoise::main {arguments} {
         }
         set half [expr {[dict exists $halves $device] ? [dict get $halves $device] : "shared"}]
         lappend weighted [list $device $half $density $alpha]
+        dict set weighting $device $kind
         lappend report [format "estimate:   %-28s %-6s %-7s %.3g A^2/Hz" \
             $device $half $kind $density]
     }
     set terms [isf::device_terms $weighted $gamma_p $gamma_n]
+
+    # largest contributors, and the share of the poly resistors
+    set shares [isf::contributions $weighted $gamma_p $gamma_n]
+    set largest {}
+    foreach pair [lrange $shares 0 4] {
+        lassign $pair device share
+        set type [expr {[dict exists $kinds $device] ? [dict get $kinds $device] : "other"}]
+        lappend largest [format "estimate:   %-40s %-9s %-7s %5.1f %%" \
+            $device $type [dict get $weighting $device] $share]
+    }
+    lassign [rppd_noise $shares $kinds $densities] rppd_count rppd_density rppd_share
     set level [isf::phase_noise $terms $q_max $offset]
     set normalised [isf::normalise $level $carrier $target]
 
     puts "estimate: phase noise from the ISF at tp and .noise densities,\
         not a periodic noise analysis"
+    if {$search} {
+        puts [format "estimate: band code %d, vtune %.3f V, nearest 13 GHz at this corner\
+            (%.4f GHz in the search, %d search runs)" [dict get $chosen code] \
+            [dict get $chosen vtune] [expr {[dict get $chosen frequency] / 1e9}] \
+            [llength [dict get $chosen runs]]]
+        foreach run [dict get $chosen runs] {
+            lassign $run code vtune frequency
+            puts [format "estimate:   search code %2d vtune %.3f V  %.4f GHz" $code $vtune \
+                [expr {$frequency / 1e9}]]
+        }
+    }
     puts [format "estimate: carrier %.4f GHz, amplitude %.3f V, q_max %.3g C, charge %.3g C" \
         [expr {$carrier / 1e9}] $amplitude $q_max $charge]
     puts [format "estimate: ISF rms %.3f, half-charge ratio %.3f, tn check %.1f %% of rms" \
@@ -560,10 +760,18 @@ proc pnoise::main {arguments} {
     puts "estimate: devices carrying [expr {round(100 * $fraction)}] % of the .noise output:\
         [join $dominant {, }]"
     puts [join $report \n]
+    puts "estimate: five largest contributors (device, kind, noise, share of the total)"
+    puts [join $largest \n]
+    puts [format "estimate: %d rppd resistors make %.3g A^2/Hz in all, %.1f %% of the total" \
+        $rppd_count $rppd_density $rppd_share]
     puts [format "estimate: %.2f dBc/Hz at 1 MHz from %.4f GHz, %.2f dBc/Hz at 13 GHz" \
         $level [expr {$carrier / 1e9}] $normalised]
     puts [format "pn_1mhz_dbc = %.2f" $normalised]
     puts [format "carrier_ghz = %.4f" [expr {$carrier / 1e9}]]
+    if {$search} {
+        puts [format "band_code = %d" [dict get $chosen code]]
+        puts [format "vtune_v = %.3f" [dict get $chosen vtune]]
+    }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -268,6 +268,27 @@ test isf-4.4 {an unknown half fails} -body {
     isf::device_terms [list [list q1 x 1e-22 $alpha_p]] $gamma_p $gamma_n
 } -returnCodes error -result {device q1 has no half 'x'}
 
+test isf-4.5 {contributions are shares of the total, largest first, in either order} -body {
+    set ones [lrepeat 32 1.0]
+    set first [isf::contributions [list [list r1 p 3e-22 $ones] [list r2 n 1e-22 $ones]] \
+        $gamma_p $gamma_n]
+    set second [isf::contributions [list [list r2 n 1e-22 $ones] [list r1 p 3e-22 $ones]] \
+        $gamma_p $gamma_n]
+    list [lmap pair $first {format "%s %.1f" {*}$pair}] [expr {$first eq $second}]
+} -result {{{r1 75.0} {r2 25.0}} 1}
+
+# The mean square of sin + 0.5 is 0.75, and with the shot weighting
+# sqrt(1 + sin) it is 1.25, so the shares are 62.5 and 37.5 %.
+test isf-4.6 {a contribution carries its modulating function} -body {
+    set ones [lrepeat 32 1.0]
+    lmap pair [isf::contributions [list [list q1 p 1e-22 $alpha_p] [list r1 p 1e-22 $ones]] \
+        $gamma_p $gamma_n] {format "%s %.1f" {*}$pair}
+} -result {{q1 62.5} {r1 37.5}}
+
+test isf-4.7 {contributions that sum to zero fail} -body {
+    isf::contributions [list [list r1 p 0.0 [lrepeat 32 1.0]]] $gamma_p $gamma_n
+} -returnCodes error -result {the noise sources sum to zero}
+
 # ----------------------------------------------------------------------
 # noise file
 # ----------------------------------------------------------------------

@@ -104,12 +104,12 @@ test pnoise-3.2 {the noise seed is the header's} -body {
 # ----------------------------------------------------------------------
 # command line
 # ----------------------------------------------------------------------
-proc run_pnoise {fragment} {
+proc run_pnoise {args} {
     set run [makeDirectory pnoise_run]
     set header [makeFile "* typical\n.option seed=1\n.temp 27\n.param vdd=2.5\n" header.spice]
     set netlist [makeFile "* no cells\n" cells.spice]
     exec env SIGNOFF_DIR=$run SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist \
-        OMP_NUM_THREADS=1 tclsh $::script $fragment
+        OMP_NUM_THREADS=1 tclsh $::script {*}$args
 }
 
 test pnoise-4.1 {a missing fragment fails} -body {
@@ -139,8 +139,102 @@ test pnoise-4.4 {an ideal LC oscillator gives Leeson's phase noise} -body {
     list [regexp {estimate: phase noise} $output] [expr {abs($estimate - $expected) < 0.5}]
 } -result {1 1}
 
+# The tank's frequency at each code and vtune follows from its parameters,
+# so the code and vtune nearest 13 GHz are known.
+test pnoise-4.6 {the search runs the estimate at the band and vtune nearest 13 GHz} -body {
+    set run [makeDirectory pnoise_search]
+    set header [makeFile "* typical\n.option seed=1\n.temp 27\n.param vdd=2.5\n" header.spice]
+    set netlist [makeFile "* no cells\n" cells.spice]
+    set output [exec env SIGNOFF_DIR=$run SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist \
+        SIGNOFF_VDD_LOGIC=1.2 OMP_NUM_THREADS=1 tclsh $::script -search \
+        [file join $cases banded_oscillator.sp]]
+    regexp -line {^band_code = (\S+)} $output -> code
+    regexp -line {^vtune_v = (\S+)} $output -> vtune
+    regexp -line {^carrier_ghz = (\S+)} $output -> carrier
+    set c13 [expr {1.0 / ((2 * acos(-1.0) * 13e9) ** 2 * 0.45e-9)}]
+    set expected [expr {0.6 + (1 - $c13 / (0.36e-12 * pow(0.976, 3))) / 0.05}]
+    list $code [expr {abs($carrier - 13.0) < 0.03}] [expr {abs($vtune - $expected) < 0.05}] \
+        [regexp -line {^pn_1mhz_dbc = } $output]
+} -result {7 1 1 1}
+
+test pnoise-4.7 {the search needs the logic supply} -body {
+    run_pnoise -search [file join $cases banded_oscillator.sp]
+} -returnCodes error -result {pnoise: SIGNOFF_VDD_LOGIC is not set, so the vtune range is unknown}
+
 test pnoise-4.5 {a .noise operating point unlike the oscillation fails} -body {
     run_pnoise [file join $cases ramp_oscillator.sp]
 } -returnCodes error -match glob -result {pnoise: the .noise operating point has 0.000 V at tp*}
+
+# ----------------------------------------------------------------------
+# band and vtune search
+# ----------------------------------------------------------------------
+# A synthetic oscillator whose frequency is base x ratio^code and rises
+# by gain (a share of the frequency per volt) about 0.6 V.
+proc synthetic {base ratio gain code vtune} {
+    if {$code < 0 || $code > 15} {
+        error "code $code out of range"
+    }
+    return [expr {$base * pow($ratio, $code) * (1 + $gain * ($vtune - 0.6))}]
+}
+
+test pnoise-5.1 {the search finds the nearest code and the vtune of 13 GHz} -body {
+    set found [pnoise::search {synthetic 11.5e9 1.012 0.025} 8 0.1 0.6 1.1]
+    set middle [expr {11.5e9 * pow(1.012, 10)}]
+    set expected [expr {0.6 + (13e9 - $middle) / ($middle * 0.025)}]
+    list [dict get $found code] [expr {abs([dict get $found vtune] - $expected) < 1e-3}] \
+        [format %.4f [expr {[dict get $found frequency] / 1e9}]]
+} -result {10 1 13.0000}
+
+test pnoise-5.2 {codes are stepped by the measured ratio, from a far start} -body {
+    set found [pnoise::search {synthetic 10e9 1.02 0.025} 0 0.1 0.6 1.1]
+    list [dict get $found code] [lmap run [dict get $found runs] {lindex $run 0}]
+} -result {13 {0 15 13 13 13}}
+
+test pnoise-5.3 {a target above the top band ends at code 15 and the highest vtune} -body {
+    set found [pnoise::search {synthetic 9e9 1.012 0.025} 8 0.1 0.6 1.1]
+    list [dict get $found code] [dict get $found vtune]
+} -result {15 1.1}
+
+test pnoise-5.4 {a frequency that falls with the code fails} -body {
+    pnoise::search {synthetic 14e9 0.99 0.025} 8 0.1 0.6 1.1
+} -returnCodes error -match glob -result {the frequency does not rise with the band code*}
+
+test pnoise-5.5 {a frequency that falls with vtune fails} -body {
+    pnoise::search {synthetic 11.5e9 1.012 -0.025} 8 0.1 0.6 1.1
+} -returnCodes error -match glob -result {the frequency does not rise with vtune in code 10*}
+
+# stands in for a band that does not start
+proc dead_at_ten {code vtune} {
+    if {$code == 10} {
+        error "code 10 has not started"
+    }
+    return [synthetic 11.5e9 1.012 0.025 $code $vtune]
+}
+
+test pnoise-5.6 {a run that fails stops the search} -body {
+    pnoise::search dead_at_ten 8 0.1 0.6 1.1
+} -returnCodes error -result {code 10 has not started}
+
+# ----------------------------------------------------------------------
+# contributors
+# ----------------------------------------------------------------------
+test pnoise-6.1 {device kinds come from the listing's models} -body {
+    set kinds [pnoise::device_kinds "$listing
+  1400 : n.xm1.nsg13_lv_nmos d g s 0 xm1:sg13_lv_nmos w=1e-06 l=1.3e-07"]
+    lmap device {q.xq1.qnpn13g2 n.xtap.nr1 rp c.xcf21.c1 l1 n.xm1.nsg13_lv_nmos} {
+        dict get $kinds $device
+    }
+} -result {npn rppd resistor capacitor other mos}
+
+test pnoise-6.2 {the rppd share sums the rppd devices alone} -body {
+    format "%d %.3g %.1f" {*}[pnoise::rppd_noise {{q1 60.0} {n.xr2.nr1 25.0} {rp 10.0} {n.xr1.nr1 5.0}} \
+        {q1 npn n.xr1.nr1 rppd n.xr2.nr1 rppd rp resistor} \
+        {q1 3e-22 n.xr1.nr1 1e-23 n.xr2.nr1 4e-23 rp 2e-23}]
+} -result {2 5e-23 30.0}
+
+test pnoise-6.3 {rppd devices that make no noise fail} -body {
+    pnoise::rppd_noise {{q1 100.0} {n.xr1.nr1 0.0}} {q1 npn n.xr1.nr1 rppd} \
+        {q1 3e-22 n.xr1.nr1 0.0}
+} -returnCodes error -result {the 1 rppd resistors give no noise in .noise}
 
 cleanupTests
