@@ -34,9 +34,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl $(wildcard layout/*)
 	    $(CURDIR)/layout/$*.tcl < /dev/null > $*.magic.log 2>&1
 	test -s $@ || { tail -n 20 $(dir $@)$*.magic.log; exit 1; }
 
-# extracted netlists, for the stress probes
+# extracted netlists, from each block's own configuration
 $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds circuit/%.spice
-	signoff extract signoff/sacvco.toml $*
+	signoff extract signoff/$*.toml $*
 
 # The bank and varactor fingers are merged into one instance each, and
 # couplings under 0.1 fF go to ground at both nets. These are the netlists
