@@ -81,7 +81,7 @@ plots: all
 	done
 
 # crossings of process, supply and temperature, outside CI
-# The results are recorded by hand in doc/crossings.rst.
+# Each run's results are copied from build/crossings.txt into doc/crossings.rst.
 CROSSINGS := slow,slow_hot,fast_low,typical_cold_high,fast_cold,slow_fast_passives,fast_slow_passives
 crossings: all
 	mkdir -p $(BUILD)

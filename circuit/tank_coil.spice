@@ -8,15 +8,20 @@
 .subckt tank_coil tp tn vcc gnd
 
 * coupled halves, 0.322 nH a side differential
-* L2 is written from the tap side, so the differential mode sees L(1+k)
-* and the common mode L(1-k).
-L1      tp      lossp   0.2146n
-L2      lossn   tn      0.2146n
-K12     L1      L2      0.5
-
-* series loss for Q of 12 at 13 GHz
-Rsp     lossp   tap     2.194
-Rsn     lossn   tap     2.194
+* Two halves of 0.2146 nH with k = 0.5, written as their T equivalent:
+* L(1+k) from each side to a middle node and -kL from there to the tap,
+* so the differential mode sees L(1+k) a side and the common mode
+* L(1-k). ngspice-45 keeps a freed pointer to the group of inductors
+* that a K element couples and writes through it when a later analysis
+* sets the circuit up again, which corrupted the heap in the benches
+* that loop over bands. Each loss resistor sits on the side of its half,
+* where it carries the same current as before: 2.194 ohm a side for a
+* Q of 12 at 13 GHz.
+Rsp     tp      lossp   2.194
+Rsn     tn      lossn   2.194
+Lp      lossp   mid     0.3219n
+Ln      lossn   mid     0.3219n
+Lm      mid     tap     -0.1073n
 
 * winding capacitance
 Cwp     tp      gnd     10f

@@ -5,10 +5,10 @@
 .subckt varactor tp tn vtune vdd gnd
 
 * coupling
-* 6 um rather than 5.5 um, because the drawn gate nodes carry some 6 fF
+* 6.3 um rather than 5.5 um, because the drawn gate nodes carry some 6 fF
 * of wiring that the span would otherwise lose.
-XCcp    tp      gp      cap_cmim w=6u l=6u
-XCcn    tn      gn      cap_cmim w=6u l=6u
+XCcp    tp      gp      cap_cmim w=6.3u l=6.3u
+XCcn    tn      gn      cap_cmim w=6.3u l=6.3u
 
 * MOS pair, source and drain on vtune
 * The gate area is doubled against the coupling MIM, so the gate takes

@@ -16,7 +16,9 @@ once at each of them by `make crossings` (crossings/sacvco_crossings.toml,
 kept outside signoff/ because CI runs every configuration there). The run
 was made on 2026-12-23 on the tree of commit dae8f13, with the core, bank
 and varactor simulated from their extracted layouts and the other blocks
-from their schematics.
+from their schematics. After this run the varactor's coupling MIMs grew
+from 6 to 6.3 um (see the design failures, "Varactor span after
+extraction"); the crossings have not been run again on that varactor.
 
 The table lists the crossings.
 

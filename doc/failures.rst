@@ -126,7 +126,12 @@ step from 4.61 back to 5.27 fF.
 **Varactor span after extraction.** The drawn gate nodes carry some 6 fF
 of wiring, which took the span from 1.30 to 1.12 unit steps at the slow
 corner. The coupling MIMs went from 5.5 to 6 um, and the extracted span
-is 1.34 to 1.44 unit steps.
+was 1.34 to 1.44 unit steps against the bank unit of that time. After the
+bank unit grew to 3.78 um, the CI run of commit c47fc39 measured 1.217
+unit steps at the slow corner, under the 1.25 that a 20 % band overlap
+needs. The coupling MIMs went to 6.3 um, and `signoff run` of the
+varactor's own configuration measured 1.341 (slow), 1.398 (typical) and
+1.455 (fast), extracted.
 
 **Varactor Q limit.** The first limit (Q of 20) came from a loss budget
 that left out the plan's allowance of about 3 dB of phase noise for the
@@ -139,7 +144,16 @@ corrupted heap in the sixteen-band transient loop, first when the probe
 file was sourced inside the loop, later when plots were destroyed one by
 one. The loop now measures each band inline and runs `destroy all` after
 it. A crash was still seen once at the slow corner on a five-band variant,
-and did not repeat.
+and did not repeat. The CI run of commit c47fc39 then crashed at the
+typical corner ('corrupted double-linked list'), and a later run at
+-20 C and 2.75 V stopped with a segmentation fault in band 2. Valgrind
+on the tune deck cut to two bands and 1 ns found the cause: at each new
+analysis ngspice-45 writes through a pointer, held by the coupled
+inductors of the tank coil's K element, into a block that it freed
+after the previous one (56 invalid reads and writes). The coil is now
+written as its T equivalent (L(1+k) a side and -kL to the tap), whose
+differential and common-mode impedances agree to seven digits from
+6.5 to 26 GHz, and the same cut deck gives no valgrind error.
 
 2 Output side
 =============

@@ -6,7 +6,7 @@
 # shape together with its mirror image.
 
 # ---------------------------------------------------------------- sizes
-set coupling_side   6.0
+set coupling_side   6.3
 set pair_w          2.5
 set diode_w         2.0
 set mos_l           0.5

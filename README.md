@@ -19,12 +19,19 @@ The analog supply vcc is 2.5 V (2.25 to 2.75 V), the logic supply vdd is
 
 ## 1 Block diagram
 
+The core, the bank and the varactor are drawn (Magic Tcl in layout/) and
+every bench simulates them from their extracted layouts. The other blocks
+are schematics, and the coil is a lumped model, because Magic extracts no
+inductance.
+
 ```
-                 vcc --8 ohm-- tank_coil (2 x 0.24 nH, k 0.5, Q 12)
+                 vcc --8 ohm-- tank_coil (2 x 0.215 nH, k 0.5, Q 12)
                                    |
-            band[3:0] -- cap_bank -+- tp/tn -- vco_core (Q1/Q2, Cf1, Cf2)
-            vtune ----- varactor --+              |
-                                   |          vco_tail <- bias <- iref
+     band[3:0] -- cap_bank [drawn] +- tp/tn -- vco_core [drawn] (Q1/Q2, Cf1, Cf2)
+     vtune ----- varactor [drawn] -+               |
+                                   |           vco_tail (legs on band3, band2)
+                                   |               |
+                                   |           bias <- iref
               +--------------------+-------------+
               |                                  |
          out_buffer -- outp/outn         prescaler (/64) -- cml2cmos -- div_out
@@ -125,24 +132,32 @@ and installs the Debian packages that are missing.
 
 | Tool              | Use                                               |
 |-------------------|---------------------------------------------------|
-| signoff           | Sign-off of every configuration in signoff/       |
+| signoff           | Sign-off of every configuration in signoff/, extraction |
 | ngspice 45        | Circuit simulation, d_cosim with Icarus (ivlng)   |
 | Icarus Verilog 13 | Counter in d_cosim                                |
+| Magic 8.3         | Layout of the drawn blocks from the kit's generators |
+| KLayout with Python | Kit npn13G2 PCell for the core, EXTBlock on the varactor's resistors, layout pictures |
 | tclsh 8.6, tcltest| Measurement scripts and their tests               |
-| IHP SG13G2 kit    | Devices and standard cells under $PDK_ROOT        |
+| IHP SG13G2 kit    | Devices, generators and standard cells under $PDK_ROOT |
 | gnuplot           | Datasheet plots (`make plots` only, not CI)       |
-
-`signoff run` judges the design. Its last line is the verdict, and only a
-last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is on the pending list, signoff/pending, which CI prints.
 
 ## 5 Use
 
-`make sim` runs the whole circuit at the typical corner and prints its
-figures. `make test` is what CI runs (`.ci/run`): it builds the counter's
-d_cosim model and the stress probes, runs the tcltest suite, runs
+`make all` draws the core, bank and varactor (build/layout/), extracts
+them, merges the parallel fingers of the bank's and varactor's devices
+for simulation (scripts/merge_devices.tcl, which also moves couplings
+under 0.1 fF to ground at both nets) and writes the stress probes from
+the netlists that the benches simulate. `make sim` runs the whole circuit
+at the typical corner and prints its figures. `make test` is what CI runs
+(`.ci/run`): it builds everything, runs the tcltest suite, runs
 `signoff run` on every configuration in signoff/ and prints
 signoff/pending.
+
+`make crossings` runs the one-band, tune, prescaler and buffer benches at
+the crossings of process, supply and temperature
+(crossings/sacvco_crossings.toml, outside signoff/ so that CI does not run
+it), and doc/crossings.rst records the results. `make plots` makes the
+datasheet plots and the pictures of the drawn blocks.
 
 benches/buffer_dev.sp is a development bench outside CI. It prints the
 output buffer's swing, Vce and power, and the input capacitance of the
