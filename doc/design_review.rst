@@ -16,9 +16,9 @@ Severity is blocker (a binding row fails as planned), major (a row fails or
 passes falsely in a case that the plan allows) or minor.
 
 The table gives each finding with the run or test that covers it and where
-it stands now, from the CI run of @RUN@, with the core, bank and
-varactor simulated from their extracted layouts. "Listed" means that the
-row is on the pending list with its figure.
+it stands now, from the CI run of 2026-12-23 on commit 7ce9514 (`.ci/run` on a
+clean clone), with the core, bank and varactor simulated from their extracted
+layouts. "Listed" means that the row is on the pending list with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +36,9 @@ row is on the pending list with its figure.
      - About 1.0 mA a side, a second tail leg switched by band3 where one
        current leaves the amplitude window.
      - tune prints the amplitude of every band, rows amplitude_low and
-       amplitude_high. Unmet, @AMP@, listed. The tail now steps with band3
-       and band2 (finding 16).
+       amplitude_high. Unmet, 0.345 V at the slow corner to 0.543 V at the
+       fast corner, listed. The tail now steps with band3 and band2 (finding
+       16).
    * - 2
      - A base bias from base current alone moves the base drop from 0.14 V
        to 0.44 V over the corners and settles in 15 to 250 ns.
@@ -45,7 +46,7 @@ row is on the pending list with its figure.
      - Bases on one node held by about 100 uA through rppd with a replica
        npn13G2, MIM bypass to vcc.
      - startup prints base_settle_ns (row base_settling, 5 ns) and t90_ns.
-       Met, @BASE@.
+       Met, 1.54 to 1.67 ns.
    * - 3
      - With Cf2 to ground each half is also a Colpitts oscillator in common
        mode, resonating near twice the carrier with a loop gain above 1.
@@ -53,21 +54,22 @@ row is on the pending list with its figure.
      - About 8 ohm of rppd from the coil's center tap to vcc with no
        capacitor on the tap, and independent start-up noise on each side.
      - tune's .ac common-mode conductance, 5 to 40 GHz, bands 0, 7 and 15
-       (row common_mode). Met, @CM@.
+       (row common_mode). Met, 27.8 mS or more.
    * - 4
      - The MIM corners move the whole range by about 5 %, so band 0 lands
        above 12.4 GHz at the fast corner.
      - blocker
      - Range of 11.7 to 14.3 GHz or wider at the typical corner.
      - tune at the three corners (rows coverage_low, coverage_high).
-       Met, @COV@.
+       Met, band 0 reaches 12.180 GHz at the fast corner and band 15
+       13.838 GHz at the slow corner.
    * - 5
      - At the slow corner the bank step grows against the varactor span and
        the charge pump reaches only 0.98 V, leaving about 1 % overlap.
      - blocker
      - Step over span 0.55 or less at the typical corner, coverage and
        overlap judged over vtune 0.1 V to vdd - 0.1 V.
-     - tune at the slow corner (row band_overlap). Met, @OVL@.
+     - tune at the slow corner (row band_overlap). Met, 38.7 %.
    * - 6
      - Core Vce peaks where Vbe does, which is the cold corner, and the
        buffer's off side reaches 1.7 V there, while the locked row is judged
@@ -76,7 +78,9 @@ row is on the pending list with its figure.
      - Replica bias, amplitude 0.45 V or less cold, shared load resistor in
        the buffer.
      - rows vce_peak_oscillator and vce_peak_whole at every corner, and
-       vce_peak_cold_high (finding 17). Met, @VCE@.
+       vce_peak_cold_high (finding 17). Met, 1.401 V in tune and 1.385 V
+       in the whole circuit at the fast corner, 1.475 V cold at high
+       supply.
    * - 7
      - A count error measured as a signed difference passes a stuck counter,
        and bridge latency gives a false count of one.
@@ -84,7 +88,8 @@ row is on the pending list with its figure.
      - Absolute difference, enable driven directly, counter read after its
        measured latency.
      - tcltest of the count-error measurement on synthetic waveforms.
-       Met, @COUNT@. The measurement's tests pass.
+       Met, count_advance 0 at the three corners. The measurement's tests
+       pass.
    * - 8
      - The fifth calibration window counts the wrong code when bit 0 is
        rejected, and a result of 15 wraps to 0.
@@ -98,8 +103,8 @@ row is on the pending list with its figure.
      - major
      - Bias time constant of every AC-coupled sg13_lv node 0.15 ns or less.
      - startup prints lv_peak_v over the whole run (row lv_peak_whole).
-       Unmet at the fast corner (@LVW@), listed. The bank switch nodes have a
-       time constant of about 0.25 ns, above the 0.15 ns of the fix.
+       Unmet at the fast corner (1.327 V), listed. The bank switch nodes
+       have a time constant of about 0.25 ns, above the 0.15 ns of the fix.
    * - 10
      - A band that cannot start from rest still sustains a preset
        amplitude, so a bench that starts from an amplitude passes it.
@@ -108,7 +113,9 @@ row is on the pending list with its figure.
        feedback capacitance of at least 0.12 pF.
      - tune from rest in every band, rows startup_margin and
        startup_time_bands. Every band starts from rest at the three
-       corners (@T90B@). The margin is @MARGIN@, unmet and listed.
+       corners (worst noise-driven t90 12.5 ns, band 0 at the slow
+       corner). The margin is 1.298 at the slow corner (1.432 typical,
+       1.499 fast), unmet and listed.
    * - 11
      - The phase-noise estimator with 26 nodes and 32 separate runs takes
        about 104 CPU-minutes a corner, past the run limit.
@@ -116,7 +123,9 @@ row is on the pending list with its figure.
      - Injections in sequence in one transient per node, only the nodes
        that carry 95 % of the noise, one half, minutes = 60.
      - tcltest of the sequential ISF on a synthetic sinusoid, each bench
-       timed (bench times). Met, @PNTIME@.
+       timed (bench times). The run limit holds: 39 to 42 min a corner on
+       the extracted netlists, under minutes = 60, but about twice the
+       plan's 20 CPU-min a corner (bench times).
    * - 12
      - No vtune level is set for calibration. With vtune resting at 0.1 V
        the search can pick a band whose fine-tune range starts above the
@@ -130,7 +139,8 @@ row is on the pending list with its figure.
        corner moves them apart, and at vcc 2.75 V with vdd 1.08 V the
        divider output stops and calibration ends at band 15.
      - major
-     - Converter pair widened and its loads resized, so that it switches with an input common mode of 0.70 to 0.87 V on either logic supply.
+     - Converter pair widened and its loads resized, so that it switches with
+       an input common mode of 0.70 to 0.87 V on either logic supply.
      - rows prescaler_supply_split_high and prescaler_supply_split_low,
        -20 and 85 C. Met, 64.02 to 64.03 at both splits, cold and hot.
    * - 14
@@ -142,7 +152,7 @@ row is on the pending list with its figure.
        lv_peak_v over every band and vtune step, startup names its band and
        vtune.
      - rows lv_peak_tuning and lv_peak_whole. Met at the typical and slow
-       corners. @LVT@ at the fast corner on a bank driver, unmet and listed
+       corners. 1.326 V at the fast corner on a bank driver, unmet and listed
        (finding 18).
 
 2 Review of the first circuit
@@ -171,25 +181,28 @@ or showed too kindly. Each fix was run as recorded in the design failures.
        switch contacts were moved to cut the drain-source coupling
        (design failures, "Band range lost to the drawn bank").
      - tune on the extracted netlists at the three corners (rows
-       coverage_low, coverage_high). Met, @COV2@, both ends with more than
-       half a band step (0.6 %) to spare.
+       coverage_low, coverage_high). Met, 12.180 GHz at the fast corner and
+       13.838 GHz at the slow corner, both ends with more than half a band
+       step (0.6 %) to spare.
    * - 16
      - Amplitude window missed, 0.377 to 0.582 V, because the amplitude
        follows the tank resistance over the bands and the MIM corners.
      - major
      - Tail current stepped by band3 and band2 with hv MOS legs mirrored from
        a bias line of their own, sized from the measured amplitudes.
-     - rows amplitude_low, amplitude_high, startup_margin. Unmet, @AMP@,
-       after three recorded attempts, listed. At one band the tank
-       resistance moves 1.2 to 1.25 times with the MIM corner, which a
-       current set by the band code cannot follow.
+     - rows amplitude_low, amplitude_high, startup_margin. Unmet, 0.345 V at
+       the slow corner to 0.543 V at the fast corner, after three recorded
+       attempts, listed. At one band the tank resistance moves 1.2 to 1.25
+       times with the MIM corner, which a current set by the band code cannot
+       follow.
    * - 17
      - Core Vce worst cold at high supply, a case that no corner runs.
      - major
      - Project rows at -20 C, 2.75 V and 1.32 V at the typical and fast
        corners, in tune and startup.
-     - rows vce_peak_cold_high and vce_peak_cold_high_whole. Met, @VCECH@.
-       The same case is run again among the crossings.
+     - rows vce_peak_cold_high and vce_peak_cold_high_whole. Met, 1.475 V in
+       tune and 1.455 V in the whole circuit, both at the fast corner. The
+       same case is run again among the crossings.
    * - 18
      - Bank drivers over 1.32 V at the fast corner (1.342 V), the tank's
        common-mode ripple reaching them through the switch gates.
@@ -199,15 +212,16 @@ or showed too kindly. Each fix was run as recorded in the design failures.
        row bank_q_min.
      - rows lv_peak_tuning, lv_peak_whole, cap_bank:bank_q_min. The drivers
        see DC, but every lv inverter on the 1.32 V supply sits at the limit,
-       @LVT@ at the fast corner, listed. Bank Q @BANKQ@, listed.
+       1.326 V at the fast corner, listed. Bank Q 27.2 at the slow corner
+       (37.3 typical, 41.9 fast) against 40, listed.
    * - 19
      - The whole-circuit start-up was kicked by some 2 mV of asymmetry in the
        ramp, which a symmetric extracted netlist may lack.
      - major
      - Seeded tank and latch noise in the startup bench, and the worst
        noise-driven t90 over the sixteen bands of tune as a row.
-     - rows startup_time and startup_time_bands. Met, @T90@ whole circuit
-       and @T90B@ over the bands.
+     - rows startup_time and startup_time_bands. Met, 6.10 ns in the whole
+       circuit and 12.5 ns over the bands (band 0), both at the slow corner.
    * - 20
      - The phase-noise bench ran band 9 at every corner, while 13 GHz at mid
        vtune sits in other bands at the slow and fast corners.
@@ -215,9 +229,12 @@ or showed too kindly. Each fix was run as recorded in the design failures.
      - The estimator finds the band and vtune nearest 13 GHz at its own
        corner and prints them with its five largest contributors and the
        rppd share.
-     - row phase_noise at the three corners. Met, @PN@. Tests of the search
-       on a synthetic oscillator, end to end on an ideal banded oscillator,
-       and of the contributor shares.
+     - row phase_noise at the three corners. Met, -102.5, -102.8 and -104.1
+       dBc/Hz (estimates) at the typical, slow and fast corners, in bands 8,
+       11 and 5. The two core transistors' shot noise gives 74 to 84 % of the
+       total and the 80 rppd resistors 3.9 to 5.0 %. Tests of the search on a
+       synthetic oscillator, end to end on an ideal banded oscillator, and of
+       the contributor shares.
    * - 21
      - Sources shared by both halves and low-frequency sources are missing
        from the estimate, which reads a differential .noise at the carrier.

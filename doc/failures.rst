@@ -153,7 +153,11 @@ inductors of the tank coil's K element, into a block that it freed
 after the previous one (56 invalid reads and writes). The coil is now
 written as its T equivalent (L(1+k) a side and -kL to the tap), whose
 differential and common-mode impedances agree to seven digits from
-6.5 to 26 GHz, and the same cut deck gives no valgrind error.
+6.5 to 26 GHz, and the same cut deck gives no valgrind error. The CI
+run of commit 7ce9514 ran every bench at every corner without a crash,
+and the crossing with fast transistors and slow passives, whose band 1
+had found no operating point at time zero with the K element, ran all
+sixteen bands in `make crossings` on the same commit.
 
 2 Output side
 =============

@@ -53,7 +53,7 @@ proc tune_plot {log vdd_logic png} {
         "set output '$png'" \
         "set xlabel 'vtune (V)'" \
         "set ylabel 'frequency (GHz)'" \
-        "set title 'sacvco tuning, 16 bands, typical corner (schematic)'" \
+        "set title 'sacvco tuning, 16 bands, typical corner (extracted core, bank, varactor)'" \
         "set grid" \
         "set key off" \
         "set arrow from graph 0, first 12.4 to graph 1, first 12.4 nohead dt 2" \
@@ -78,7 +78,7 @@ proc startup_plot {wave png} {
         "set y2label 'div\\_out (V)'" \
         "set y2tics" \
         "set ytics nomirror" \
-        "set title 'sacvco start-up from a 1 ns supply ramp, typical corner (schematic)'" \
+        "set title 'sacvco start-up from a 1 ns supply ramp, typical (extracted core, bank, varactor)'" \
         "set key bottom right" \
         "plot '$wave' every 4 using (\$1*1e9):2 with lines lw 0.5 title 'tank', \
               '$wave' every 4 using (\$1*1e9):3 axes x1y2 with lines lw 1.5 title 'div\\_out'"] \n]
