@@ -1,6 +1,6 @@
 prescaler and converter from the tank at its smallest swing
 * ------------------------------------------------------------------
-* prescaler.sp  prescaler and converter, 14.3 GHz, 0.37 V peak
+* prescaler.sp  prescaler and converter, 14.3 GHz, 0.33 V peak
 * ------------------------------------------------------------------
 
 .param fin    = 14.3e9
@@ -9,8 +9,9 @@ prescaler and converter from the tank at its smallest swing
 .param cinput = 3.4f
 .param ctank  = {1/((6.2831853*fin)**2*ltank) - cinput}
 * The drive sits below the smallest core amplitude that the tune bench
-* finds (0.377 V in band 0 at the slow corner), not at the 0.40 V target.
-.param iamp   = {0.37/rtank}
+* finds (0.345 V in band 0 at the slow corner, extracted core, CI run of
+* commit 7ce9514), not at the 0.40 V target.
+.param iamp   = {0.33/rtank}
 
 * supplies
 Vcc vcc 0 {vdd}
