@@ -268,6 +268,12 @@ foreach code $bands
   meas tran t90 when vdiff=$&dpeak rise=1
   setplot const
   let t90_band[index] = {$tranplot}.t90*1e9
+  * A band that settles under 0.1 V, a quarter of the amplitude window's
+  * floor, has not started: its noise alone crosses 90 % of so small a
+  * peak at once, so its start-up time counts as not found.
+  if amp_vtune[3*index] < 0.1
+    let t90_band[index] = -1
+  end
 
   * stress probes
   setplot $tranplot
@@ -315,7 +321,8 @@ let vce_peak_v = vecmax(vce_band)
 let lv_peak_v = vecmax(lv_band)
 let cm_conductance_ms = cm_min
 
-* A band whose start-up time was not found reads as 1000 ns.
+* A band whose start-up time was not found, or that did not start, reads
+* as 1000 ns.
 let t90_max_ns = vecmax(t90_band)
 if vecmin(t90_band) <= 0
   echo "tune: a band without a start-up time"

@@ -139,6 +139,17 @@ small bias resistors. The 0.15 ns ramp rule holds the varactor's gate
 bias resistors at 1.1 kohm, and they set its Q near 6. The limit now
 follows that allowance (Q of 4).
 
+**Varactor sg13_lv stress cold at high supply.** At -20 C with vcc at
+2.75 V and vdd at 1.32 V the varactor pair's largest terminal voltage is
+1.354 V at typical process and 1.358 V at fast process (tune runs of the
+CI of commit 7ce9514 and `make crossings` on it), against the 1.32 V of
+the sg13_lv rows; with 6.0 um coupling MIMs it was 1.347 and 1.349 V. The
+gate sits one threshold above vmid, and both rise cold at the high logic
+supply, while the core amplitude is largest there (up to 0.53 and
+0.61 V) and reaches the gate through the coupling MIM. No fix is built:
+the amplitude loop that the amplitude window needs would cap the swing.
+The case is listed as crossing-cold_high_varactor.
+
 **ngspice heap crash in the tune loop.** ngspice 45 stopped with a
 corrupted heap in the sixteen-band transient loop, first when the probe
 file was sourced inside the loop, later when plots were destroyed one by
@@ -222,7 +233,9 @@ the typical corner rose from 0.497 V to 0.522 V, above its 0.50 V row.
 
 **Prescaler bench driven above the smallest core swing.** It drove the
 prescaler at the 0.40 V target, while the tune bench finds 0.377 V in band
-0 at the slow corner. The drive is now 0.37 V.
+0 at the slow corner. The drive went to 0.37 V. With the core, bank and
+varactor extracted, the CI run of commit 7ce9514 found 0.345 V in band 0
+at the slow corner, again under the drive, and the drive is now 0.33 V.
 
 **Phase-noise estimate lost its search result.** The band search's
 result was kept in a variable that the injection step later reused for
@@ -255,3 +268,12 @@ loads band 10 ran at 13.20 GHz, and the bench used band 9, one step
 lower. Band 9 was still not the band nearest 13 GHz at the slow and fast
 corners (band 12 and band 6 there), so the estimator now finds the band
 and vtune nearest 13 GHz at its own corner by a short search.
+
+**Start-up time found for a band that never started.** At the crossing of
+slow process, 85 C and low supplies (`make crossings` on commit 7ce9514)
+band 0 settled at 0.2 mV, yet the tune bench gave it a start-up time of
+0.058 ns: 90 % of so small a peak is crossed by the seeded noise at once,
+and the row startup_time_bands takes the largest time over the bands, so
+a band that never starts could pass it. A band that settles under 0.1 V
+now counts as not started, which the bench reports as 1000 ns. Rerun at
+that crossing, the bench reads bands 0 to 4 as not started.
