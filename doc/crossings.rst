@@ -89,18 +89,30 @@ more on-resistance in the bank switches, and the low supply leaves the
 tank at about 190 ohm a side in band 0. More current in bands 0 to 3 is
 held back by the core's Vce when cold (1.475 V at fast_cold). A tail
 current that rises with temperature would serve both, and is not built.
-The case stays listed as crossing-slow_hot in signoff/pending.
+The case stays listed as crossing-slow_hot in signoff/pending. The tune
+bench of that run gave the bands that did not start a start-up time all
+the same, so the table's 15.9 ns is that of band 3; with the bench of
+commit 38c308b, which counts a band under 0.1 V as not started, `signoff
+sim crossings/sacvco_crossings.toml tune --corner slow_hot` of 2026-12-23
+reads bands 0 to 4 as not started and the worst start-up time as 1000 ns,
+its other figures unchanged.
 
 **fast_cold and typical_cold_high.** The peak Vce is 1.475 V and 1.453 V,
 under 1.5 V, and the rows vce_peak_cold_high and vce_peak_cold_high_whole
 hold both cases at every CI run. The sg13_lv peak is 1.358 V at fast_cold
-and 1.354 V at typical_cold_high, on the 1.32 V logic supply, the same
-cause as the listed row lv_peak_tuning, and the amplitude window is missed
-as at the locked corners.
+and 1.354 V at typical_cold_high, on the varactor pair in the worst bands
+(1.347 and 1.349 V in the first run, with 6.0 um coupling MIMs). The
+pair's gate sits one threshold above vmid, which is highest cold at the
+1.32 V logic supply, and takes the tank swing, largest there, through the
+coupling MIM (design failures, "Varactor sg13_lv stress cold at high
+supply"). No fix is built; the case is listed as
+crossing-cold_high_varactor. The amplitude window is missed as at the
+locked corners.
 
 **fast_slow_passives.** Every band ran. The sg13_lv peak is 1.327 V, the
 smallest amplitude 0.387 V and the margin 1.346, the causes of the listed
-rows lv_peak_tuning, amplitude_low and startup_margin. In the first run
+rows lv_peak_tuning (a bank driver, as at the fast corner), amplitude_low
+and startup_margin. In the first run
 band 1 found no operating point at time zero; the second run differs from
 the first in the coil, now written without the K element whose setup
 corrupted ngspice's heap, and in the varactor's coupling MIMs, and band 1

@@ -202,7 +202,9 @@ or showed too kindly. Each fix was run as recorded in the design failures.
        corners, in tune and startup.
      - rows vce_peak_cold_high and vce_peak_cold_high_whole. Met, 1.475 V in
        tune and 1.455 V in the whole circuit, both at the fast corner. The
-       same case is run again among the crossings.
+       same case is run again among the crossings, where the varactor's
+       sg13_lv stress reaches 1.354 to 1.358 V, listed
+       (crossing-cold_high_varactor).
    * - 18
      - Bank drivers over 1.32 V at the fast corner (1.342 V), the tank's
        common-mode ripple reaching them through the switch gates.
@@ -222,6 +224,8 @@ or showed too kindly. Each fix was run as recorded in the design failures.
        noise-driven t90 over the sixteen bands of tune as a row.
      - rows startup_time and startup_time_bands. Met, 6.10 ns in the whole
        circuit and 12.5 ns over the bands (band 0), both at the slow corner.
+       A band that settles under 0.1 V counts as not started (design
+       failures, "Start-up time found for a band that never started").
    * - 20
      - The phase-noise bench ran band 9 at every corner, while 13 GHz at mid
        vtune sits in other bands at the slow and fast corners.

@@ -87,7 +87,7 @@ The rows of the specification are these.
 | startup_time (ns)     | at most 20        | 5.36     | 6.10     | 4.98     | met |
 | count_advance         | at most 0         | 0        | 0        | 0        | met |
 | power (mW)            | at most 110       | 75.3     |          |          | met |
-| prescaler_mismatch    | 63.9 to 64.1, 8 samples | 63.979 to 64.034 |  |   | met |
+| prescaler_mismatch    | 63.9 to 64.1, 8 samples | 63.980 to 64.037 |  |   | met |
 | model_calibration, model_agreement | | | | | not built |
 | logic_bench, logic_reset, flow_violations, flow_slack | | | | | not built |
 
@@ -97,8 +97,10 @@ corner: band 8 at 0.74 V (13.023 GHz) at the typical corner, band 11 at
 0.52 V (13.000 GHz) at slow and band 5 at 0.61 V (12.989 GHz) at fast. The
 shot noise of the two core transistors gives 74 to 84 % of the estimate,
 the coil's loss resistance 9 to 12 % and the 80 rppd resistors 3.9 to
-5.0 %. The prescaler rows drive 0.37 V at 14.3 GHz, below the smallest
-core amplitude. The stretch rows give 12.180 GHz against 12.2 GHz, 13.838
+5.0 %. The prescaler rows drive 0.33 V at 14.3 GHz, below the smallest
+core amplitude (0.345 V). Their figures come from `signoff sim
+signoff/sacvco.toml prescaler --corner typical` of 2026-12-23 on the tree
+of commit 69bfbaf, which lowered the drive from 0.37 V. The stretch rows give 12.180 GHz against 12.2 GHz, 13.838
 GHz against 13.8 GHz and -102.5 dBc/Hz against -100 dBc/Hz, all met.
 
 The project's own rows are these.
@@ -121,12 +123,15 @@ The project's own rows are these.
 | one_band_amplitude_mismatch (V) | 0.40 to 0.50, 8 samples | 0.460 to 0.474 | | | met |
 | one_band_frequency_spread    | at most 0.002, sigma/mean | 0.00048 | |  | met |
 | buffer_swing_mismatch (mVpp) | at least 300, 8 samples | 515 to 541 | |  | met |
-| prescaler_supply_split_high  | 63.9 to 64.1   | 64.020 to 64.023 |  |  | met |
-| prescaler_supply_split_low   | 63.9 to 64.1   | 64.026 to 64.030 |  |  | met |
+| prescaler_supply_split_high  | 63.9 to 64.1   | 64.019 to 64.022 |  |  | met |
+| prescaler_supply_split_low   | 63.9 to 64.1   | 64.025 to 64.028 |  |  | met |
 
 The supply-split rows run the prescaler and converter at vcc 2.75 V with
 vdd 1.08 V, and at vcc 2.25 V with vdd 1.32 V, each at -20 and 85 C. The
-cold rows run tune and startup at -20 C with vcc 2.75 V and vdd 1.32 V.
+cold rows run tune and startup at -20 C with vcc 2.75 V and vdd 1.32 V;
+there the varactor pair's sg13_lv stress reaches 1.354 V (typical
+process) and 1.358 V (fast), which no row judges and which is listed as
+crossing-cold_high_varactor.
 The mismatch rows run 8 fixed-seed samples at the typical corner.
 
 The drawn blocks each have a configuration of their own, simulated from
