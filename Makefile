@@ -57,24 +57,20 @@ $(PROBES) &: scripts/probes.tcl $(NETLISTS)
 	tclsh scripts/probes.tcl -from 20n -to 60n -lvfrom 0 $(BUILD)/probes/startup \
 	    "xdut vcc vdd 0 iref vtune b3 b2 b1 b0 outp outn div_out sacvco" $(NETLISTS)
 
-$(TUNE) &: scripts/probes.tcl $(NETLISTS) benches/tune.sp
+$(TUNE) &: scripts/probes.tcl $(NETLISTS) benches/tune_dut.spice
 	mkdir -p $(BUILD)/probes
 	tclsh scripts/probes.tcl -from 14n -to 22n -lvfrom 1p $(BUILD)/probes/tune \
 	    "xdut tp tn outp outn vcc vdd 0 iref vtune band3 band2 band1 band0 vbn tune_dut" \
-	    $(NETLISTS) benches/tune.sp
+	    $(NETLISTS) benches/tune_dut.spice
 
 # whole circuit at the typical corner
 sim: all
 	signoff sim signoff/sacvco.toml startup --corner typical
 
-# datasheet plots, from typical runs of the tune and startup benches, and
+# datasheet plots, from the run folders that `make signoff` leaves, and
 # pictures of the drawn blocks
-SIMDIR := $(BUILD)/signoff/sacvco.sim
-plots: all
-	signoff sim signoff/sacvco.toml tune --corner typical
-	signoff sim signoff/sacvco.toml startup --corner typical
-	tclsh scripts/plots.tcl $(SIMDIR).tune/spec/tune/typical/run.log \
-	    $(SIMDIR).startup/spec/startup/typical/startup_wave.txt 1.2 doc/plots
+plots:
+	tclsh scripts/plots.tcl $(BUILD)/signoff/sacvco/spec doc/plots
 	for block in $(DRAWN); do \
 	    klayout -zz -r scripts/layout_png.py -rd gds=$(BUILD)/layout/$$block.gds \
 	        -rd png=doc/plots/$${block}_layout.png || exit 1; \
@@ -106,7 +102,9 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: all unit signoff
+# The unit tests run beside the sign-off, to shorten CI.
+test: all
+	$(MAKE) --no-print-directory -j2 -O unit signoff
 
 clean:
 	rm -rf $(BUILD)

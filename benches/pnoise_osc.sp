@@ -40,6 +40,24 @@ Xosc    tp tn vcc vdd 0 iref vtune band3 band2 band1 band0 vbn vco_osc
 XLp     tp      0       cparasitic c=14f
 XLn     tn      0       cparasitic c=14f
 
+* ------------------------------------------------------------ shared sources
+* Sources common to both halves give nothing in the differential .noise.
+* The estimator measures their pushing in one run, a window each in the
+* order below, and adds their frequency modulation at 1 MHz. Each current
+* moves its node by about 5 mV, or the tail current by 2 %. The bias
+* sources reach the tail through the bias mirror, which settles in about
+* 5 ns, so they get 10 ns windows, and the small shifts go ahead of the
+* large varactor ones, whose settling would mask them. The supplies are
+* ideal here, so only their pushing is given.
+*pushing  vb     node     2.5u  5n   xosc.vb
+*pushing  tail   current  35u   5n   xosc.ep xosc.en
+*pushing  vbt    node     0.7u  10n  xosc.vbt
+*pushing  vbc    node     3.4u  10n  xosc.vbc
+*pushing  vcc    supply   50m   10n  vcc
+*pushing  vtune  node     5u    5n   vtune
+*pushing  vg     node     6u    5n   xosc.xvar.vg
+*pushing  vdd    supply   50m   5n   vdd
+
 * ------------------------------------------------------------ start-up noise
 * 4.1e-23 A^2/Hz at each collector from the tank's .noise, held for 1 ps,
 * independent on each side. The estimator reseeds every run, so the noise

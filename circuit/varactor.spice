@@ -2,7 +2,7 @@
 * varactor.spice  AC-coupled inversion-mode MOS varactor
 * ------------------------------------------------------------------
 
-.subckt varactor tp tn vtune vdd gnd
+.subckt varactor tp tn vtune vcc gnd
 
 * coupling
 * 6.3 um rather than 5.5 um, because the drawn gate nodes carry some 6 fF
@@ -18,18 +18,21 @@ XMvp    vtune   gp      vtune   gnd     sg13_lv_nmos w=20u l=0.5u ng=8 as=4.55p 
 XMvn    vtune   gn      vtune   gnd     sg13_lv_nmos w=20u l=0.5u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
 
 * gate bias, one threshold above vmid
-* vmid is 0.28 vdd from its divider alone and about 0.34 vdd with the
-* diode current (0.41 V, with the gates at 0.89 V, at the typical corner).
+* The bias is taken from vcc, not from the logic supply, because vg
+* tunes the varactor as strongly as vtune does: from vdd it pushed the
+* frequency by -183 MHz/V against a vtune gain of 316 MHz/V. vcc over vdd
+* is the same at the three corners, so the divider, sized for the same
+* gate level as the former one from vdd (0.89 V at the typical corner,
+* within 17 mV at slow and fast), keeps the C-V step near mid vtune.
 * A diode of the same channel length and body bias as the pair tracks
-* the threshold over corners, so the C-V step stays near mid vtune. The
-* source level sits below vdd/2 because the gate swing moves the
-* large-signal step up. The diode also clamps the gates when the supply
-* ramp or a vtune step couples through.
+* the threshold over corners. The source level sits below vdd/2 because
+* the gate swing moves the large-signal step up. The diode also clamps
+* the gates when the supply ramp or a vtune step couples through.
 XRgp    gp      vg      gnd     rppd w=1u l=4.35u b=0
 XRgn    gn      vg      gnd     rppd w=1u l=4.35u b=0
-XRvp    vdd     vg      gnd     rppd w=1u l=9.5u b=0
+XRvp    vcc     vg      gnd     rppd w=1u l=30u b=0
 XMvd    vg      vg      vmid    gnd     sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.28u pd=19.04u
-XRmt    vdd     vmid    gnd     rppd w=1u l=5.4u b=0
+XRmt    vcc     vmid    gnd     rppd w=1u l=21u b=0
 XRmb    vmid    gnd     gnd     rppd w=1u l=2.1u b=0
 XCvg    vg      gnd     cap_cmim w=18u l=18u
 XCvm    vmid    gnd     cap_cmim w=8u l=8u

@@ -9,6 +9,6 @@ Xcore   tp tn ep en vb vcc gnd                  vco_core
 Xtail   ep en vbt vbc band3 band2 gnd           vco_tail
 Xbias   iref vb vbt vbn vbc vcc gnd             bias
 Xbank   tp tn band3 band2 band1 band0 vdd gnd   cap_bank
-Xvar    tp tn vtune vdd gnd                     varactor
+Xvar    tp tn vtune vcc gnd                     varactor
 
 .ends vco_osc

@@ -96,7 +96,11 @@ layouts. "Listed" means that the row is on the pending list with its figure.
      - major
      - Every count stored with its code, the fifth window counts the code
        without a count, none at 15, ties to the lower code.
-     - Logic bench cases, not built yet (listed as pending).
+     - logic bench cases with the typical and fast tables (row
+       logic_bench). Met, no failure. A bit-by-bit search has always
+       counted C + 1 unless C = 15, and C unless C = 0, so the fifth window
+       runs only at C = 0, where it counts band 0. The bench derives the
+       windows it expects on its own and checks the codes visited.
    * - 9
      - The 1 ns supply ramp lifts an AC-coupled sg13_lv node with a slow
        bias path past 1.32 V.
@@ -133,7 +137,10 @@ layouts. "Listed" means that the row is on the pending list with its figure.
      - major
      - vtune held at vdd/2 while busy is high, and the chosen band must
        reach each target with vtune between 0.1 V and vdd - 0.1 V.
-     - Model and logic benches, not built yet (rule listed as pending).
+     - model bench, which holds vtune at vdd/2 while busy is high and
+       counts the targets that the chosen band cannot reach over vtune
+       0.1 V to vdd - 0.1 V (project row model_unreached). Met, none at
+       the three corners.
    * - 13
      - The converter's input follows vcc while its supply follows vdd. No
        corner moves them apart, and at vcc 2.75 V with vdd 1.08 V the
@@ -244,4 +251,11 @@ or showed too kindly. Each fix was run as recorded in the design failures.
        from the estimate, which reads a differential .noise at the carrier.
      - major
      - Pushing figures and a frequency-modulation term in the estimate.
-     - Not built yet, listed (pnoise-low-frequency).
+     - pnoise prints the pushing of the tail current, vtune, vcc and vdd
+       and of the shared bias nodes, and adds their frequency-modulation
+       term to the estimate on a line of its own. Tested with a known
+       sensitivity and density (tcltest). The tail reference's term is
+       some 25 dB under the total, so it is not filtered. The logic supply
+       pushed 0.58 of the vtune gain through the varactor's gate bias,
+       which now comes from vcc (design failures, "Varactor gate bias
+       pushed by the logic supply").

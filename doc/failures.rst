@@ -170,6 +170,18 @@ and the crossing with fast transistors and slow passives, whose band 1
 had found no operating point at time zero with the K element, ran all
 sixteen bands in `make crossings` on the same commit.
 
+**Varactor gate bias pushed by the logic supply.** The pnoise bench's
+pushing run (`signoff sim signoff/sacvco.toml pnoise --corner typical` on
+the tree of commit b08f157 with the estimator's low-frequency term added)
+gave -183 MHz/V from vdd against a vtune gain of 316 MHz/V in band 8, a
+ratio of 0.58, so noise on the logic supply tuned the oscillator almost as
+vtune does. The varactor's gate bias vg came from vdd, and in an operating
+point it followed vdd at 0.54 V/V. The gate bias is now taken from vcc
+through rppd of 30 um and 21 um in place of 9.5 um and 5.4 um, which holds
+vg within 17 mV of its former level at the three corners, because vcc over
+vdd is the same at each of them. The drawn varactor grew from 2942 to
+4546 um2 with the longer resistors.
+
 2 Output side
 =============
 
@@ -277,3 +289,24 @@ and the row startup_time_bands takes the largest time over the bands, so
 a band that never starts could pass it. A band that settles under 0.1 V
 now counts as not started, which the bench reports as 1000 ns. Rerun at
 that crossing, the bench reads bands 0 to 4 as not started.
+
+4 Calibration logic and planted faults
+======================================
+
+**The band choice missed a reference period at the slow corner.** In the
+first flow run on sacvco_cal the last state looked up the counts of the
+result and of the code above it among the five stored windows, took both
+distances to the target and set the band in one 6.4 ns cycle, with a setup
+slack of -0.382 ns at the slow corner (result[0] to band[3]). A state
+between them now stores whether both counts are known, which one is
+nearer and the code of a fifth window, and the choice follows a cycle
+later. The slow setup slack became +0.429 ns and a search takes one
+reference cycle more.
+
+**Bank fault shorted the tank to ground.** The first patch for the bank
+bit fault turned four of bit 3's places in the unit row into dummies. The
+tank buses run through every place between the end dummies, so the
+dummies' grounded plates joined tp and tn to gnd and LVS of cap_bank
+failed. The patch now draws a shorter row with four bit 3 places, which
+LVS matches to the patched schematic.
+

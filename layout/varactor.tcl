@@ -13,8 +13,8 @@ set mos_l           0.5
 set mos_nf          8
 set res_w           1.0
 set rg_l            4.35
-set rvp_l           9.5
-set rmt_l           5.4
+set rvp_l           30
+set rmt_l           21
 set rmb_l           2.1
 set cvg_side        18.0
 set cvm_side        8.0
@@ -158,7 +158,7 @@ stack via2 0.34 [expr {$y_d + $bar}] 0.54 [expr {$y_d + $bar + 0.2}]
 rect metal2 -0.43 [expr {$y_rvp + [head $rvp_l]}] \
     0.43 [expr {$y_d - $bar - 0.03}]
 
-# ---------------------------------------------------------------- vdd
+# ---------------------------------------------------------------- vcc
 # head-to-head between the supply resistors, trunk down the axis
 set y_j [expr {$y_rmt + [rwell $rmt_l] + $gap / 2.0}]
 rect metal2 -0.43 [expr {$y_rmt + [head $rmt_l]}] \
@@ -242,7 +242,7 @@ set x2 [expr {-$xs + 1.0}]
 pin tp    metal6 $x1 [expr {$y_top - 1.0}] $x2 $y_top 1
 pin tn    metal6 [expr {-$x2}] [expr {$y_top - 1.0}] [expr {-$x1}] $y_top 2
 pin vtune metal3 -0.3 [expr {$y_top - 0.6}] 0.3 $y_top 3
-pin vdd   metal4 -0.3 0 0.3 0.6 4
+pin vcc   metal4 -0.3 0 0.3 0.6 4
 pin gnd   metal1 -1.0 0 1.0 1.0 5
 
 # ---------------------------------------------------------------- output

@@ -204,6 +204,84 @@ proc isf::normalise {level carrier target} {
 }
 
 # ------------------------------------------------------------------
+# low-frequency sources
+# ------------------------------------------------------------------
+
+# Frequency change of a disturbed run against the reference over
+# crossings first to last, from a straight-line fit of their time
+# differences against the cycle count. Returns {shift standard_error}
+# in Hz, the error from the scatter about the line.
+proc isf::frequency_shift {reference disturbed first last period} {
+    set count [expr {$last - $first + 1}]
+    if {$count < 8} {
+        error "$count zero crossings are too few for a frequency change"
+    }
+    if {$first < 0 || $last >= [llength $reference] || $last >= [llength $disturbed]} {
+        error "a frequency measurement runs past the recorded zero crossings"
+    }
+    set cycles {}
+    set delays {}
+    for {set i $first} {$i <= $last} {incr i} {
+        set delay [expr {[lindex $disturbed $i] - [lindex $reference $i]}]
+        if {abs($delay) > $period / 4.0} {
+            error [format "disturbed run is %.3g periods off the reference,\
+                so its crossings cannot be paired" [expr {$delay / $period}]]
+        }
+        lappend cycles [expr {double($i - $first)}]
+        lappend delays $delay
+    }
+
+    # least squares
+    set mean_cycle [expr {($count - 1) / 2.0}]
+    set mean_delay 0.0
+    foreach delay $delays {
+        set mean_delay [expr {$mean_delay + $delay / $count}]
+    }
+    set spread 0.0
+    set product 0.0
+    foreach cycle $cycles delay $delays {
+        set spread [expr {$spread + ($cycle - $mean_cycle) ** 2}]
+        set product [expr {$product + ($cycle - $mean_cycle) * ($delay - $mean_delay)}]
+    }
+    set slope [expr {$product / $spread}]
+    set residual 0.0
+    foreach cycle $cycles delay $delays {
+        set fitted [expr {$mean_delay + $slope * ($cycle - $mean_cycle)}]
+        set residual [expr {$residual + ($delay - $fitted) ** 2}]
+    }
+    set slope_error [expr {sqrt($residual / ($count - 2) / $spread)}]
+
+    set shift [expr {1.0 / ($period + $slope) - 1.0 / $period}]
+    return [list $shift [expr {$slope_error / ($period * $period)}]]
+}
+
+# Single-sideband phase noise in dBc/Hz at offset from a source of
+# one-sided density (unit^2/Hz) that modulates the frequency through a
+# sensitivity (Hz/unit): L = K^2 S / (2 fm^2).
+proc isf::frequency_modulation {sensitivity density offset} {
+    if {$density < 0} {
+        error "negative noise density $density"
+    }
+    set power [expr {$sensitivity * $sensitivity * $density / (2.0 * $offset * $offset)}]
+    if {$power <= 0} {
+        error "the source modulates nothing (sensitivity $sensitivity, density $density)"
+    }
+    return [expr {10.0 * log10($power)}]
+}
+
+# Power sum of levels in dB.
+proc isf::add_levels {levels} {
+    if {[llength $levels] == 0} {
+        error "no levels to add"
+    }
+    set sum 0.0
+    foreach level $levels {
+        set sum [expr {$sum + pow(10.0, $level / 10.0)}]
+    }
+    return [expr {10.0 * log10($sum)}]
+}
+
+# ------------------------------------------------------------------
 # checks and terms
 # ------------------------------------------------------------------
 

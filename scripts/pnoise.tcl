@@ -10,7 +10,9 @@
 # and SIGNOFF_NETLIST, and the work is done in SIGNOFF_DIR. With -search
 # the fragment sets its band from the parameter code and its fine tune
 # from vtune_level, and the estimate runs at the band and vtune nearest
-# 13 GHz at the corner of the run.
+# 13 GHz at the corner of the run. Lines '*pushing NAME KIND CURRENT
+# WINDOW NODE...' in FRAGMENT name the sources that both halves share,
+# whose pushing and density at 1 MHz add a frequency-modulation term.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here wavefile.tcl]
@@ -25,6 +27,7 @@ namespace eval pnoise {
     variable charge_part 0.02
     variable check_slot  0
     variable search_count 0
+    variable push_start  10e-9
 }
 
 # ------------------------------------------------------------------
@@ -323,6 +326,134 @@ proc pnoise::rppd_noise {shares kinds densities} {
 }
 
 # ------------------------------------------------------------------
+# shared sources
+# ------------------------------------------------------------------
+
+# Number with an optional SPICE scale suffix (f p n u m k meg g t).
+proc pnoise::spice_number {text} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$} $text \
+            -> mantissa suffix] || ![string is double -strict $mantissa]} {
+        error "'$text' is not a number"
+    }
+    set scales {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
+}
+
+# Sources shared by both halves, from the fragment's lines
+#   *pushing NAME KIND CURRENT WINDOW NODE...
+# KIND current draws CURRENT from every node and gives the pushing per
+# ampere drawn. KIND node injects CURRENT into its one node and gives the
+# pushing per volt there and the node's noise density. KIND supply is a
+# node whose source is ideal, so it has a pushing and no density.
+# Returns a list of dicts in the order of their windows.
+proc pnoise::shared_sources {text} {
+    set sources {}
+    set names {}
+    foreach line [split $text \n] {
+        if {![regexp {^\*pushing\M(.*)$} $line -> rest]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $rest]
+        if {[llength $words] < 5} {
+            error "shared source line '$line' needs a name, a kind, a current,\
+                a window and a node"
+        }
+        lassign $words name kind current window
+        set nodes [lrange $words 4 end]
+        if {![regexp {^[a-z][a-z0-9_]*$} $name] || $name in $names} {
+            error "shared source line '$line' has no new lower-case name"
+        }
+        if {$kind ni {current node supply}} {
+            error "shared source $name is of kind '$kind', not current, node or supply"
+        }
+        if {$kind ne "current" && [llength $nodes] != 1} {
+            error "shared source $name of kind $kind names [llength $nodes] nodes, not one"
+        }
+        set amperes [spice_number $current]
+        set seconds [spice_number $window]
+        if {$amperes <= 0 || $seconds <= 0} {
+            error "shared source $name needs a positive current and window"
+        }
+        lappend names $name
+        lappend sources [dict create name $name kind $kind current $amperes \
+            window $seconds nodes $nodes]
+    }
+    return $sources
+}
+
+# Current sources that switch the shared sources on one after another
+# from start, each for its window, scaled by the parameter push. Corners
+# sit on the grid, as the injection pulses do. Returns the deck lines and
+# the windows as {name on off}.
+proc pnoise::pushing_sources {sources start {rise 50e-12} {grid 1e-13}} {
+    set lines {}
+    set windows {}
+    set on $start
+    foreach source $sources {
+        set name [dict get $source name]
+        set off [expr {$on + [dict get $source window]}]
+        set corners {}
+        foreach time [list $on [expr {$on + $rise}] $off [expr {$off + $rise}]] {
+            lappend corners [format %.12g [expr {round($time / $grid) * $grid}]]
+        }
+        lassign $corners t0 t1 t2 t3
+        set level "\{push*[format %.6g [dict get $source current]]\}"
+        set shape "pwl(0 0 $t0 0 $t1 $level $t2 $level $t3 0)"
+        set index 0
+        foreach node [dict get $source nodes] {
+            if {[dict get $source kind] eq "current"} {
+                lappend lines "Ipush_${name}_$index $node 0 $shape"
+            } else {
+                lappend lines "Ipush_${name}_$index 0 $node $shape"
+            }
+            incr index
+        }
+        lappend windows [list $name $t0 $t2]
+        set on $off
+    }
+    return [list $lines $windows]
+}
+
+# Mean of a sampled waveform over [from, to], by the trapezoid rule.
+proc pnoise::mean_between {times values from to} {
+    if {$to <= $from} {
+        error "an empty interval has no mean"
+    }
+    set sum 0.0
+    set previous_time ""
+    foreach time $times value $values {
+        if {$previous_time ne "" && $time > $from && $previous_time < $to} {
+            set a [expr {max($previous_time, $from)}]
+            set b [expr {min($time, $to)}]
+            set slope [expr {($value - $previous_value) / ($time - $previous_time)}]
+            set value_a [expr {$previous_value + $slope * ($a - $previous_time)}]
+            set value_b [expr {$previous_value + $slope * ($b - $previous_time)}]
+            set sum [expr {$sum + 0.5 * ($value_a + $value_b) * ($b - $a)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    if {[lindex $times 0] > $from || [lindex $times end] < $to} {
+        error [format "the waveform does not cover %.4g s to %.4g s" $from $to]
+    }
+    return [expr {$sum / ($to - $from)}]
+}
+
+# Pushing of one shared source: the frequency shift over the change in
+# its quantity. A shift that is not well above the fit's resolution
+# fails, because its pushing is then unknown.
+proc pnoise::pushing_figure {name shift error change} {
+    if {abs($shift) < 10.0 * $error} {
+        error [format "shared source %s shifts the frequency by %.3g Hz, within ten\
+            times the resolution of %.3g Hz (give it a larger current)" $name $shift $error]
+    }
+    if {$change == 0} {
+        error "shared source $name does not move its quantity"
+    }
+    return [expr {$shift / $change}]
+}
+
+# ------------------------------------------------------------------
 # band and vtune search
 # ------------------------------------------------------------------
 
@@ -412,15 +543,16 @@ proc pnoise::measure_frequency {directory fragment root seed code vtune {from 10
 # estimate
 # ------------------------------------------------------------------
 
-proc pnoise::main {arguments} {
-    variable phases
-    variable spacing
-    variable offset
-    variable target
-    variable fraction
-    variable charge_part
-    variable check_slot
+# Sets the named entries of a run dict as variables of the caller.
+proc pnoise::unpack {run args} {
+    foreach name $args {
+        upvar 1 $name value
+        set value [dict get $run $name]
+    }
+}
 
+# Command line and environment of the run.
+proc pnoise::options {arguments} {
     set settle 30e-9
     set search 0
     set positional {}
@@ -440,7 +572,6 @@ proc pnoise::main {arguments} {
     if {![string is double -strict $settle] || $settle <= 0} {
         error "settling time '$settle' is not a positive number of seconds"
     }
-    set root [pwd]
     set fragment [file normalize [lindex $positional 0]]
     if {![file readable $fragment]} {
         error "oscillator fragment $fragment does not exist"
@@ -450,16 +581,20 @@ proc pnoise::main {arguments} {
             error "$name is not set"
         }
     }
-    set directory $::env(SIGNOFF_DIR)
-    file mkdir $directory
-    cd $directory
-    set seed [seed]
+    set channel [open $fragment r]
+    set text [read $channel]
+    close $channel
+    return [dict create settle $settle search $search fragment $fragment root [pwd] \
+        directory $::env(SIGNOFF_DIR) sources [shared_sources $text]]
+}
 
-    # ---------------------------------------------------------------
-    # band and vtune nearest 13 GHz at this corner
-    # ---------------------------------------------------------------
-    # Every later run carries the chosen code and vtune by alterparam.
+# Band code and vtune nearest 13 GHz at this corner, which every later
+# run carries by alterparam.
+proc pnoise::band_search {run} {
+    variable target
+    unpack $run search directory fragment root seed
     set setting {}
+    set chosen {}
     if {$search} {
         if {![info exists ::env(SIGNOFF_VDD_LOGIC)]
                 || ![string is double -strict $::env(SIGNOFF_VDD_LOGIC)]} {
@@ -477,6 +612,17 @@ proc pnoise::main {arguments} {
     if {$alters ne ""} {
         append alters "reset\n"
     }
+    return [dict create setting $setting chosen $chosen alters $alters]
+}
+
+# Netlist, node capacitance and an undisturbed reference transient.
+proc pnoise::reference_run {run} {
+    variable phases
+    variable spacing
+    variable target
+    variable charge_part
+    variable push_start
+    unpack $run settle fragment root directory setting seed alters sources
 
     # The transient covers the settling, the injection slots and a margin,
     # with a period of 1/13 GHz assumed until the first run measures it.
@@ -484,9 +630,6 @@ proc pnoise::main {arguments} {
     set stop [expr {$settle + ($phases + 3) * $spacing * $guess * 1.15}]
     set step [expr {$guess / 100.0}]
 
-    # ---------------------------------------------------------------
-    # first run: netlist, node capacitance, reference
-    # ---------------------------------------------------------------
     # The tank is capacitive well above the carrier, so the capacitance at
     # tp is read from an ac run at four times 13 GHz.
     set deck [deck_head "pnoise reference" $fragment $root]
@@ -505,10 +648,9 @@ proc pnoise::main {arguments} {
     set log [run $directory reference $deck]
 
     lassign [parse_listing $log] devices supplies
-    set kinds [device_kinds $log]
-    set halves [halves $devices $supplies]
     lassign [differential_crossings reference.txt] reference_data crossings
     set times [wavefile::column $reference_data time]
+    set tp [wavefile::column $reference_data tp]
     if {[llength $crossings] < 2 || [lindex $crossings end] < $settle} {
         error [format "the oscillator has not started: v(tp) - v(tn) has no zero\
             crossing after %.3g s" $settle]
@@ -524,29 +666,87 @@ proc pnoise::main {arguments} {
 
     # Amplitude at tp over the ten cycles before the first injection, which
     # must be within 5 % of the amplitude over the last ten cycles of the run.
-    set amplitude [amplitude $times [wavefile::column $reference_data tp] \
+    set amplitude [amplitude $times $tp \
         [lindex $crossings [expr {$first + $spacing}]] \
         [lindex $crossings [expr {$first + 2 * $spacing}]]]
     if {$amplitude < 0.05} {
         error [format "the oscillator has not started: %.3g V peak at tp" $amplitude]
     }
-    set final [amplitude $times [wavefile::column $reference_data tp] \
-        [lindex $crossings end-$spacing] [lindex $crossings end]]
+    set final [amplitude $times $tp [lindex $crossings end-$spacing] [lindex $crossings end]]
     if {abs($amplitude / $final - 1) > 0.05} {
         error [format "the oscillator has not settled: %.3g V peak at tp before the\
             injections, %.3g V at the end of the run (give a longer -settle)" \
             $amplitude $final]
     }
+
+    # The pushing windows start well before the injections, so the
+    # amplitude there must already be within 1 % of its final value.
+    if {[llength $sources] > 0} {
+        set opening [isf::crossing_after $crossings $push_start]
+        set early [amplitude $times $tp [lindex $crossings $opening] \
+            [lindex $crossings [expr {$opening + $spacing}]]]
+        if {abs($early / $final - 1) > 0.01} {
+            error [format "the oscillator has not settled when the pushing windows start:\
+                %.3g V peak at tp after %.3g s, %.3g V at the end of the run" \
+                $early $push_start $final]
+        }
+    }
+
     set capacitance [figure $log node_capacitance]
     if {$capacitance <= 0} {
         error "node capacitance at tp is not positive ($capacitance F)"
     }
     set q_max [expr {$capacitance * $amplitude}]
-    set charge [expr {$charge_part * $q_max}]
+    return [dict create devices $devices supplies $supplies kinds [device_kinds $log] \
+        halves [halves $devices $supplies] crossings $crossings first $first \
+        period $period carrier $carrier amplitude $amplitude q_max $q_max \
+        charge [expr {$charge_part * $q_max}] stop $stop step $step]
+}
 
-    # ---------------------------------------------------------------
-    # injection runs
-    # ---------------------------------------------------------------
+# Shares the jobs out among the workers, one ngspice session each, and
+# returns their logs.
+proc pnoise::run_workers {directory fragment root sources_deck jobs} {
+    set count [workers]
+    set bodies [lrepeat $count {}]
+    set index 0
+    foreach job $jobs {
+        set worker [expr {$index % $count}]
+        lset bodies $worker [concat [lindex $bodies $worker] $job]
+        incr index
+    }
+    set channels {}
+    for {set worker 0} {$worker < $count} {incr worker} {
+        set deck [deck_head "pnoise injections, worker $worker" $fragment $root]
+        append deck $sources_deck ".control\nset wr_singlescale\nset wr_vecnames\n" \
+            [join [lindex $bodies $worker] \n] "\nquit\n.endc\n.end\n"
+        lappend channels [start $directory worker$worker $deck]
+    }
+    set logs ""
+    set failures {}
+    for {set worker 0} {$worker < $count} {incr worker} {
+        if {[catch {finish $directory worker$worker [lindex $channels $worker]} text]} {
+            lappend failures $text
+        } else {
+            append logs $text
+        }
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures \n]
+    }
+    return $logs
+}
+
+# The .noise jobs, the transients with injections at tp and tn, and the
+# pushing run.
+proc pnoise::injection_runs {run} {
+    variable phases
+    variable spacing
+    variable offset
+    variable check_slot
+    variable push_start
+    unpack $run crossings first period carrier charge devices setting alters seed step \
+        stop sources directory fragment root
+
     set schedule [isf::schedule $crossings [expr {$first + 2 * $spacing}] $phases \
         $spacing $period]
     set injection_times {}
@@ -560,7 +760,6 @@ proc pnoise::main {arguments} {
     # injection, where the rotated ISF is that slot's own value. Both are
     # then single injections that no earlier slot disturbs.
     set other_time [expr {$check_time + $period / 2.0}]
-    set other_slot [expr {($check_slot + $phases / 2) % $phases}]
     set short_stop [expr {[lindex $crossings [expr {[lindex $schedule $check_slot 0] \
         + 2 * $spacing}]]}]
 
@@ -579,15 +778,47 @@ proc pnoise::main {arguments} {
         append prints "print @$device\[ic\]\n"
     }
 
-    # Every run carries all three injection sources, so that their
-    # breakpoints, and with them the time steps, are the same in each.
-    set sources [join [list \
-        ".param full=0 half=0 other=0" \
+    # The undisturbed run is also the pushing run's reference, so it saves
+    # the nodes of the shared sources and lasts past their last window.
+    lassign [pushing_sources $sources $push_start] push_lines windows
+    set node_saves ""
+    foreach source $sources {
+        if {[dict get $source kind] ne "current"} {
+            append node_saves " v([lindex [dict get $source nodes] 0])"
+        }
+    }
+    append saves $node_saves
+    set push_saves "v(tp) v(tn)$node_saves"
+    set undisturbed_stop $stop
+    set push_stop $stop
+    if {[llength $windows] > 0} {
+        set push_stop [expr {[lindex $windows end 2] + 0.5e-9}]
+        set undisturbed_stop [expr {max($stop, $push_stop)}]
+    }
+
+    # Every run carries all the injection and pushing sources, so that
+    # their breakpoints, and with them the time steps, are the same in each.
+    set sources_deck [join [concat [list \
+        ".param full=0 half=0 other=0 push=0" \
         "Ifull  0 tp [pulses $injection_times $charge $width full]" \
         "Ihalf  0 tp [pulses [list $check_time] [expr {$charge / 2.0}] $width half]" \
         "Iother 0 tn [pulses [list $other_time] $charge $width other]" \
-        "Iprobe 0 tp dc 0 ac 1" ""] \n]
-    set noise_lines [join [list \
+        "Iprobe 0 tp dc 0 ac 1"] $push_lines [list ""]] \n]
+
+    # Each node source's density at the offset comes from a .noise of its
+    # own, which starts from a clean set of plots.
+    set density_lines {}
+    foreach source $sources {
+        if {[dict get $source kind] eq "node"} {
+            lappend density_lines "destroy all" \
+                "noise v([lindex [dict get $source nodes] 0]) Iprobe lin 2 $offset\
+                    [expr {$offset * 1.001}] 1" \
+                "setplot noise1" \
+                "let density = onoise_spectrum\[0\]" \
+                "echo lf_density_[dict get $source name] = \$&density"
+        }
+    }
+    set noise_lines [join [concat [list \
         [string trimright $alters] \
         "set filetype=ascii" \
         "noise v(tp,tn) Iprobe lin 2 $carrier [expr {$carrier * 1.001}] 1" \
@@ -595,44 +826,34 @@ proc pnoise::main {arguments} {
         "write noise.raw all" \
         "op" \
         "print v(tp)" \
-        [string trimright $prints]] \n]
+        [string trimright $prints]] $density_lines] \n]
+
     set jobs [list \
         [list $noise_lines] \
-        [list [transient undisturbed [concat $setting {full 0 half 0 other 0}] $seed $step $stop $saves]] \
-        [list [transient sequence [concat $setting {full 1 half 0 other 0}] $seed $step $stop "v(tp) v(tn)"]] \
-        [list [transient half [concat $setting {full 0 half 1 other 0}] $seed $step $short_stop "v(tp) v(tn)"]] \
-        [list [transient other [concat $setting {full 0 half 0 other 1}] $seed $step $short_stop "v(tp) v(tn)"]]]
-    set count [workers]
-    set bodies [lrepeat $count {}]
-    set index 0
-    foreach job $jobs {
-        set worker [expr {$index % $count}]
-        lset bodies $worker [concat [lindex $bodies $worker] $job]
-        incr index
+        [list [transient undisturbed [concat $setting {full 0 half 0 other 0 push 0}] \
+            $seed $step $undisturbed_stop $saves]] \
+        [list [transient sequence [concat $setting {full 1 half 0 other 0 push 0}] \
+            $seed $step $stop "v(tp) v(tn)"]] \
+        [list [transient half [concat $setting {full 0 half 1 other 0 push 0}] \
+            $seed $step $short_stop "v(tp) v(tn)"]]]
+    if {[llength $windows] > 0} {
+        lappend jobs [list [transient pushing [concat $setting {full 0 half 0 other 0 push 1}] \
+            $seed $step $push_stop $push_saves]]
     }
-    set channels {}
-    for {set worker 0} {$worker < $count} {incr worker} {
-        set deck [deck_head "pnoise injections, worker $worker" $fragment $root]
-        append deck $sources ".control\nset wr_singlescale\nset wr_vecnames\n" \
-            [join [lindex $bodies $worker] \n] "\nquit\n.endc\n.end\n"
-        lappend channels [start $directory worker$worker $deck]
-    }
-    set logs ""
-    set failures {}
-    for {set worker 0} {$worker < $count} {incr worker} {
-        if {[catch {finish $directory worker$worker [lindex $channels $worker]} text]} {
-            lappend failures $text
-        } else {
-            append logs $text
-        }
-    }
-    if {[llength $failures] > 0} {
-        error [join $failures \n]
-    }
+    lappend jobs [list [transient other [concat $setting {full 0 half 0 other 1 push 0}] \
+        $seed $step $short_stop "v(tp) v(tn)"]]
 
-    # dominant devices and their densities referred to tp
+    set logs [run_workers $directory $fragment $root $sources_deck $jobs]
+    return [dict create logs $logs schedule $schedule shot_devices $shot_devices \
+        windows $windows]
+}
+
+# Devices that carry most of the .noise output, and every device's white
+# density referred to tp.
+proc pnoise::densities {run} {
+    variable fraction
+    unpack $run devices
     set noise [isf::read_noise noise.raw]
-    set dominant [isf::dominant $noise $fraction]
     set all_devices {}
     dict for {name value} $noise {
         set device [string range $name 7 end]
@@ -643,11 +864,17 @@ proc pnoise::main {arguments} {
     if {[llength $all_devices] == 0} {
         error "the noise file names no device of the netlist"
     }
-    set densities [isf::device_densities $noise $all_devices]
+    return [dict create dominant [isf::dominant $noise $fraction] all_devices $all_devices \
+        densities [isf::device_densities $noise $all_devices]]
+}
 
-    # ---------------------------------------------------------------
-    # ISF at tp and its checks
-    # ---------------------------------------------------------------
+# ISF at tp from the injection runs, and its checks.
+proc pnoise::impulse_sensitivity {run} {
+    variable phases
+    variable spacing
+    variable check_slot
+    unpack $run schedule period charge q_max logs
+
     set run_crossings [dict create]
     foreach name {undisturbed sequence half other} {
         lassign [differential_crossings $name.txt] data found
@@ -668,6 +895,7 @@ proc pnoise::main {arguments} {
     set half_shift [lindex [isf::sequential_shifts $reference [dict get $run_crossings half] \
         $check_schedule $spacing $period] 0]
     set ratio [isf::check_half_charge [lindex $shifts $check_slot] $half_shift]
+    set other_slot [expr {($check_slot + $phases / 2) % $phases}]
     set other_gamma [lindex [isf::from_shifts [isf::sequential_shifts $reference \
         [dict get $run_crossings other] $check_schedule $spacing $period] $charge $q_max] 0]
     set other_error [isf::check_other_half $other_gamma [lindex $gamma_n $other_slot] $gamma_rms]
@@ -690,12 +918,24 @@ proc pnoise::main {arguments} {
         error [format "the .noise operating point has %.3f V at tp, but the oscillation\
             has a mean of %.3f V (give the fragment's sources dc values)" $op_tp $mean_tp]
     }
+    return [dict create gamma_p $gamma_p gamma_n $gamma_n gamma_rms $gamma_rms \
+        ratio $ratio other_error $other_error undisturbed_data $undisturbed_data \
+        undisturbed_crossings $reference start_crossing $start_crossing]
+}
 
-    # ---------------------------------------------------------------
-    # weighting and sum
-    # ---------------------------------------------------------------
+# Each device's density weighted by its noise-modulating function, and
+# the phase noise that the ISF gives.
+proc pnoise::weighting {run} {
+    variable phases
+    variable spacing
+    variable offset
+    variable target
+    unpack $run all_devices densities dominant shot_devices logs undisturbed_data \
+        start_crossing period halves kinds gamma_p gamma_n q_max carrier
+
     # Shot noise of a bipolar device follows its collector current, which
     # is sampled at each injection phase and averaged over ten cycles.
+    set undisturbed_times [wavefile::column $undisturbed_data time]
     set weighted {}
     set weighting [dict create]
     set report {}
@@ -735,9 +975,82 @@ proc pnoise::main {arguments} {
         lappend largest [format "estimate:   %-40s %-9s %-7s %5.1f %%" \
             $device $type [dict get $weighting $device] $share]
     }
-    lassign [rppd_noise $shares $kinds $densities] rppd_count rppd_density rppd_share
     set level [isf::phase_noise $terms $q_max $offset]
-    set normalised [isf::normalise $level $carrier $target]
+    return [dict create device_report $report largest $largest \
+        rppd [rppd_noise $shares $kinds $densities] level $level \
+        normalised [isf::normalise $level $carrier $target]]
+}
+
+# Frequency-modulation term of the sources shared by both halves. Each
+# window of the pushing run is read over its second half against the
+# undisturbed run, and each node source's density comes from its .noise.
+proc pnoise::low_frequency {run} {
+    variable offset
+    unpack $run sources windows undisturbed_data period logs
+    set reference [dict get $run undisturbed_crossings]
+    if {[llength $sources] == 0} {
+        return [dict create shared {} low_frequency ""]
+    }
+    lassign [differential_crossings pushing.txt] pushing_data pushed
+    set base_times [wavefile::column $undisturbed_data time]
+    set push_times [wavefile::column $pushing_data time]
+    set shared {}
+    set levels {}
+    foreach source $sources window $windows {
+        lassign $window name on off
+        set first [isf::crossing_after $reference [expr {($on + $off) / 2.0}]]
+        set last [expr {[isf::crossing_after $reference $off] - 1}]
+        lassign [isf::frequency_shift $reference $pushed $first $last $period] shift error
+
+        # The pushing run's sources draw or inject exactly their current.
+        # A node's change is its mean over whole cycles against the
+        # undisturbed run.
+        set kind [dict get $source kind]
+        if {$kind eq "current"} {
+            set change [expr {[dict get $source current] * [llength [dict get $source nodes]]}]
+        } else {
+            set node [lindex [dict get $source nodes] 0]
+            set from [lindex $reference $first]
+            set to [lindex $reference $last]
+            set change [expr {[mean_between $push_times [wavefile::column $pushing_data $node] \
+                $from $to] - [mean_between $base_times \
+                [wavefile::column $undisturbed_data $node] $from $to]}]
+            if {abs($change) < 1e-4} {
+                error [format "shared source %s moves node %s by %.3g V, too little for\
+                    a pushing" $name $node $change]
+            }
+        }
+        set entry [dict create name $name kind $kind change $change shift $shift \
+            error $error cycles [expr {$last - $first + 1}] \
+            sensitivity [pushing_figure $name $shift $error $change]]
+        if {$kind eq "node"} {
+            set root_density [figure $logs lf_density_$name]
+            set density [expr {$root_density * $root_density}]
+            set level [isf::frequency_modulation [dict get $entry sensitivity] $density $offset]
+            dict set entry density $density
+            dict set entry dbc $level
+            lappend levels $level
+        }
+        lappend shared $entry
+    }
+    if {[llength $levels] == 0} {
+        error "no shared source has a noise density, so the low-frequency term is unknown"
+    }
+    return [dict create shared $shared low_frequency [isf::add_levels $levels]]
+}
+
+# Printed figures: the ISF part normalised to 13 GHz and the
+# low-frequency part summed into the estimate.
+proc pnoise::report {run} {
+    variable fraction
+    unpack $run search chosen carrier amplitude q_max charge gamma_rms ratio \
+        other_error gamma_p dominant device_report largest rppd level normalised \
+        shared low_frequency
+
+    set total $normalised
+    if {$low_frequency ne ""} {
+        set total [isf::add_levels [list $normalised $low_frequency]]
+    }
 
     puts "estimate: phase noise from the ISF at tp and .noise densities,\
         not a periodic noise analysis"
@@ -746,8 +1059,8 @@ proc pnoise::main {arguments} {
             (%.4f GHz in the search, %d search runs)" [dict get $chosen code] \
             [dict get $chosen vtune] [expr {[dict get $chosen frequency] / 1e9}] \
             [llength [dict get $chosen runs]]]
-        foreach run [dict get $chosen runs] {
-            lassign $run code vtune frequency
+        foreach search_run [dict get $chosen runs] {
+            lassign $search_run code vtune frequency
             puts [format "estimate:   search code %2d vtune %.3f V  %.4f GHz" $code $vtune \
                 [expr {$frequency / 1e9}]]
         }
@@ -759,19 +1072,77 @@ proc pnoise::main {arguments} {
     puts "estimate: ISF at tp [join [lmap value $gamma_p {format %.3f $value}] { }]"
     puts "estimate: devices carrying [expr {round(100 * $fraction)}] % of the .noise output:\
         [join $dominant {, }]"
-    puts [join $report \n]
+    puts [join $device_report \n]
     puts "estimate: five largest contributors (device, kind, noise, share of the total)"
     puts [join $largest \n]
     puts [format "estimate: %d rppd resistors make %.3g A^2/Hz in all, %.1f %% of the total" \
-        $rppd_count $rppd_density $rppd_share]
+        {*}$rppd]
     puts [format "estimate: %.2f dBc/Hz at 1 MHz from %.4f GHz, %.2f dBc/Hz at 13 GHz" \
         $level [expr {$carrier / 1e9}] $normalised]
-    puts [format "pn_1mhz_dbc = %.2f" $normalised]
+
+    if {$low_frequency eq ""} {
+        puts "estimate: the fragment declares no shared sources, so the estimate has\
+            no low-frequency term"
+    } else {
+        puts "estimate: shared sources as frequency modulation at 1 MHz (source, kind,\
+            change, shift and its resolution over cycles, pushing, density, level)"
+        foreach entry $shared {
+            unpack $entry name kind change shift error cycles sensitivity
+            if {$kind eq "current"} {
+                set quantity [format "%8.2f uA" [expr {$change * 1e6}]]
+                set pushing [format "%9.3f MHz/mA" [expr {$sensitivity / 1e9}]]
+            } else {
+                set quantity [format "%8.3f mV" [expr {$change * 1e3}]]
+                set pushing [format "%9.3f MHz/V " [expr {$sensitivity / 1e6}]]
+            }
+            set line [format "estimate:   %-8s %-7s %s %9.4f MHz %.1e MHz %3d  %s" \
+                $name $kind $quantity [expr {$shift / 1e6}] [expr {$error / 1e6}] \
+                $cycles $pushing]
+            switch -- $kind {
+                node {
+                    append line [format "  %6.2f nV/rtHz  %7.2f dBc/Hz" \
+                        [expr {sqrt([dict get $entry density]) * 1e9}] [dict get $entry dbc]]
+                }
+                supply {
+                    append line "  ideal supply in this bench, pushing only"
+                }
+                current {
+                    append line "  pushing only, its reference is a node source"
+                }
+            }
+            puts $line
+        }
+        puts [format "estimate: %.2f dBc/Hz at 1 MHz from the shared sources, %.2f dBc/Hz\
+            from the ISF, %.2f dBc/Hz in all" $low_frequency $normalised $total]
+        foreach entry $shared {
+            if {[dict get $entry kind] eq "current"} {
+                puts [format "pushing_%s_mhz_per_ma = %.4g" [dict get $entry name] \
+                    [expr {[dict get $entry sensitivity] / 1e9}]]
+            } else {
+                puts [format "pushing_%s_mhz_per_v = %.4g" [dict get $entry name] \
+                    [expr {[dict get $entry sensitivity] / 1e6}]]
+            }
+        }
+        puts [format "pn_low_frequency_dbc = %.2f" $low_frequency]
+    }
+    puts [format "pn_1mhz_dbc = %.2f" $total]
     puts [format "carrier_ghz = %.4f" [expr {$carrier / 1e9}]]
     if {$search} {
         puts [format "band_code = %d" [dict get $chosen code]]
         puts [format "vtune_v = %.3f" [dict get $chosen vtune]]
     }
+}
+
+proc pnoise::main {arguments} {
+    set run [options $arguments]
+    file mkdir [dict get $run directory]
+    cd [dict get $run directory]
+    dict set run seed [seed]
+    foreach step {band_search reference_run injection_runs densities impulse_sensitivity
+            weighting low_frequency} {
+        set run [dict merge $run [$step $run]]
+    }
+    report $run
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -391,4 +391,68 @@ test isf-5.11 {a device missing from the noise file fails} -body {
     isf::device_densities [isf::read_noise $small] {q.xq9.qnpn13g2}
 } -returnCodes error -result {noise file has no contribution from q.xq9.qnpn13g2}
 
+# ----------------------------------------------------------------------
+# low-frequency sources
+# ----------------------------------------------------------------------
+# Crossings of a 13 GHz run whose period shortens by 1e-4 from crossing
+# 20, with a 0.1 fs ripple that stands in for the simulator's scatter.
+proc pushed_crossings {count} {
+    global period
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        set time [expr {$k * $period}]
+        if {$k > 20} {
+            set time [expr {$time - ($k - 20) * 1e-4 * $period + ($k % 2) * 1e-16}]
+        }
+        lappend result $time
+    }
+    return $result
+}
+
+test isf-6.1 {a shorter period gives the frequency shift} -body {
+    set reference {}
+    for {set k 0} {$k < 80} {incr k} {
+        lappend reference [expr {$k * $period}]
+    }
+    lassign [isf::frequency_shift $reference [pushed_crossings 80] 30 70 $period] shift error
+    list [format %.4f [expr {$shift / 1e6}]] [expr {$error < 1e3}]
+} -result {1.3001 1}
+
+test isf-6.2 {crossings too far apart to pair fail} -body {
+    set reference {}
+    for {set k 0} {$k < 80} {incr k} {
+        lappend reference [expr {$k * $period}]
+    }
+    isf::frequency_shift $reference [lmap time $reference {expr {$time + $period / 3}}] \
+        30 70 $period
+} -returnCodes error -match glob -result {disturbed run is 0.333 periods off the reference*}
+
+test isf-6.3 {too few crossings fail} -body {
+    isf::frequency_shift {0 1 2 3 4 5 6 7 8} {0 1 2 3 4 5 6 7 8} 2 7 1.0
+} -returnCodes error -result {6 zero crossings are too few for a frequency change}
+
+# 100 MHz/V and 10 nV/sqrt(Hz) at 1 MHz: 10 log10(1e16 1e-16 / 2e12)
+# = -123.010 dBc/Hz. 6 MHz/mA and 1e-22 A^2/Hz: 10 log10(3.6e19 1e-22
+# / 2e12) = -147.447 dBc/Hz. A factor of 2 in the density moves either
+# by 3 dB, and one in the sensitivity by 6 dB.
+test isf-6.4 {a known sensitivity and density give a known level} -body {
+    list [format %.3f [isf::frequency_modulation 100e6 1e-16 1e6]] \
+        [format %.3f [isf::frequency_modulation -6e9 1e-22 1e6]]
+} -result {-123.010 -147.447}
+
+test isf-6.5 {the level falls by 20 dB a decade of offset} -body {
+    format %.3f [expr {[isf::frequency_modulation 100e6 1e-16 1e5]
+        - [isf::frequency_modulation 100e6 1e-16 1e6]}]
+} -result 20.000
+
+test isf-6.6 {levels add as powers} -body {
+    list [format %.3f [isf::add_levels {-120 -120}]] [format %.3f [isf::add_levels {-100 -110}]]
+} -result {-116.990 -99.586}
+
+test isf-6.7 {a negative density, a zero term or no levels fail} -body {
+    list [catch {isf::frequency_modulation 1e6 -1e-16 1e6} first] $first \
+        [catch {isf::frequency_modulation 0 1e-16 1e6} second] $second \
+        [catch {isf::add_levels {}} third] $third
+} -result {1 {negative noise density -1e-16} 1 {the source modulates nothing (sensitivity 0, density 1e-16)} 1 {no levels to add}}
+
 cleanupTests

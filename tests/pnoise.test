@@ -157,6 +157,23 @@ test pnoise-4.6 {the search runs the estimate at the band and vtune nearest 13 G
         [regexp -line {^pn_1mhz_dbc = } $output]
 } -result {7 1 1 1}
 
+# The pushing at ctl is f/40 per volt and its density is 4kT x 1 kohm,
+# so the low-frequency term is (f/40)^2 4kTR / (2 (1 MHz)^2), and the
+# estimate is its power sum with the ISF's part.
+test pnoise-4.8 {a tuned oscillator gives its pushing and its FM term} -body {
+    set output [run_pnoise [file join $cases tuned_oscillator.sp]]
+    regexp -line {^carrier_ghz = (\S+)} $output -> carrier
+    regexp -line {^pushing_ctl_mhz_per_v = (\S+)} $output -> pushing
+    regexp -line {^pn_low_frequency_dbc = (\S+)} $output -> low
+    regexp -line {^pn_1mhz_dbc = (\S+)} $output -> total
+    regexp {([-0-9.]+) dBc/Hz at 13 GHz} $output -> isf_part
+    set kt [expr {1.380649e-23 * 300.15}]
+    set gain [expr {$carrier * 1e9 / 40.0}]
+    set expected [expr {10 * log10($gain ** 2 * 4 * $kt * 1e3 / 2e12)}]
+    list [expr {abs($pushing * 1e6 / $gain - 1) < 0.02}] [expr {abs($low - $expected) < 0.3}] \
+        [expr {abs($total - 10 * log10(10 ** ($low / 10) + 10 ** ($isf_part / 10))) < 0.02}]
+} -result {1 1 1}
+
 test pnoise-4.7 {the search needs the logic supply} -body {
     run_pnoise -search [file join $cases banded_oscillator.sp]
 } -returnCodes error -result {pnoise: SIGNOFF_VDD_LOGIC is not set, so the vtune range is unknown}
@@ -236,5 +253,51 @@ test pnoise-6.3 {rppd devices that make no noise fail} -body {
     pnoise::rppd_noise {{q1 100.0} {n.xr1.nr1 0.0}} {q1 npn n.xr1.nr1 rppd} \
         {q1 3e-22 n.xr1.nr1 0.0}
 } -returnCodes error -result {the 1 rppd resistors give no noise in .noise}
+
+# ----------------------------------------------------------------------
+# shared sources
+# ----------------------------------------------------------------------
+set fragment {
+* supplies
+Vcc vccs 0 dc 2.5
+*pushing  tail   current  35u  5n   xosc.ep xosc.en
+*pushing  vtune  node     5u   5n   vtune
+*pushing  vcc    supply   50m  10n  vcc
+* pushing is not declared by a plain comment
+}
+
+test pnoise-7.1 {shared sources are read from the fragment in order} -body {
+    lmap source [pnoise::shared_sources $fragment] {
+        list [dict get $source name] [dict get $source kind] \
+            [format %.3g [dict get $source current]] [format %.3g [dict get $source window]] \
+            [dict get $source nodes]
+    }
+} -result {{tail current 3.5e-05 5e-09 {xosc.ep xosc.en}} {vtune node 5e-06 5e-09 vtune} {vcc supply 0.05 1e-08 vcc}}
+
+test pnoise-7.2 {an unknown kind, a node kind on two nodes or a short line fail} -body {
+    list [catch {pnoise::shared_sources "*pushing vb bias 1u 5n xosc.vb"} first] $first \
+        [catch {pnoise::shared_sources "*pushing vb node 1u 5n xosc.vb xosc.vbt"} second] $second \
+        [catch {pnoise::shared_sources "*pushing vb node 1u 5n"} third] $third
+} -result {1 {shared source vb is of kind 'bias', not current, node or supply} 1 {shared source vb of kind node names 2 nodes, not one} 1 {shared source line '*pushing vb node 1u 5n' needs a name, a kind, a current, a window and a node}}
+
+test pnoise-7.3 {numbers take SPICE suffixes} -body {
+    lmap text {35u 50m 5n 1meg 2.5 1e-3} {format %.3g [pnoise::spice_number $text]}
+} -result {3.5e-05 0.05 5e-09 1e+06 2.5 0.001}
+
+test pnoise-7.4 {windows follow one another, and a current kind draws from its nodes} -body {
+    lassign [pnoise::pushing_sources [pnoise::shared_sources $fragment] 10e-9] lines windows
+    list $windows [lindex $lines 0] [lindex $lines 2]
+} -result {{{tail 1e-08 1.5e-08} {vtune 1.5e-08 2e-08} {vcc 2e-08 3e-08}} {Ipush_tail_0 xosc.ep 0 pwl(0 0 1e-08 0 1.005e-08 {push*3.5e-05} 1.5e-08 {push*3.5e-05} 1.505e-08 0)} {Ipush_vtune_0 0 vtune pwl(0 0 1.5e-08 0 1.505e-08 {push*5e-06} 2e-08 {push*5e-06} 2.005e-08 0)}}
+
+test pnoise-7.5 {a mean is taken between any two times} -body {
+    set times {0 1 2 3 4}
+    set values {0 2 4 6 8}
+    list [pnoise::mean_between $times $values 0.5 3.5] [pnoise::mean_between $times $values 1 2]
+} -result {4.0 3.0}
+
+test pnoise-7.6 {a shift within ten times its resolution fails} -body {
+    list [format %.4g [pnoise::pushing_figure vcc 40e3 300 5e-3]] \
+        [catch {pnoise::pushing_figure vcc 2e3 300 5e-3} message] $message
+} -result {8e+06 1 {shared source vcc shifts the frequency by 2e+03 Hz, within ten times the resolution of 300 Hz (give it a larger current)}}
 
 cleanupTests
