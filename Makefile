@@ -19,7 +19,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all layout sim plots crossings test unit signoff pending clean
+.PHONY: all layout sim plots datasheet crossings test unit signoff pending clean
 
 all: $(COSIM) $(LAYOUTS) $(EXTRACTED) $(MERGED) $(PROBES) $(TUNE)
 
@@ -75,6 +75,11 @@ plots:
 	    klayout -zz -r scripts/layout_png.py -rd gds=$(BUILD)/layout/$$block.gds \
 	        -rd png=doc/plots/$${block}_layout.png || exit 1; \
 	done
+
+# datasheet row tables from the same run folders; RUN names the run
+datasheet:
+	test -n "$(RUN)" || { echo "give RUN, the run that made the figures"; exit 1; }
+	tclsh scripts/datasheet_rows.tcl $(BUILD)/signoff "$(RUN)" doc/datasheet_rows.rst
 
 # crossings of process, supply and temperature, outside CI
 # Each run's results are copied from build/crossings.txt into doc/crossings.rst.
