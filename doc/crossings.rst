@@ -109,6 +109,17 @@ supply"). No fix is built; the case is listed as
 crossing-cold_high_varactor. The amplitude window is missed as at the
 locked corners.
 
+Since the varactor's gate bias moved from vdd to vcc (design failures,
+"Varactor gate bias pushed by the logic supply"), tune at -20 C with vcc
+2.75 V and vdd 1.32 V, which the CI runs for the row vce_peak_cold_high,
+gives 1.347 V at typical and 1.346 V at fast process (CI run of commit
+be7fc7a), still on the varactor pair. The crossings were not run again.
+The whole-circuit run at the same condition (row vce_peak_cold_high_whole)
+puts 1.330 V at typical and 1.327 V at fast process on the converter's
+sg13_lv device xcnv.xmn2, in the CI runs of commits b08f157 and be7fc7a.
+The converter runs on vdd, which is at its 1.32 V limit there. No fix is
+built, and the case is listed as crossing-cold_high_converter.
+
 **fast_slow_passives.** Every band ran. The sg13_lv peak is 1.327 V, the
 smallest amplitude 0.387 V and the margin 1.346, the causes of the listed
 rows lv_peak_tuning (a bank driver, as at the fast corner), amplitude_low

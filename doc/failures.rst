@@ -310,3 +310,20 @@ dummies' grounded plates joined tp and tn to gnd and LVS of cap_bank
 failed. The patch now draws a shorter row with four bit 3 places, which
 LVS matches to the patched schematic.
 
+**The flow stopped at the floorplan in CI.** Run by `make -j2 test`, the
+flow bench's make of the OpenROAD flow inherited the calling make's job
+server, ran its steps out of order and stopped with no rule for
+2_1_floorplan.sdc (CI run of commit be7fc7a). Run alone it had passed. The
+flow script now clears MAKEFLAGS and the other variables of a calling make
+before it starts the flow.
+
+**The bank fault's rerun took CI past 60 minutes.** A planted fault reruns
+its row at each corner in turn after every bench has ended, so the model
+bench's 6.6 to 7.8 min a corner made the fault phase 15.6 min and the CI
+61 min (CI run of commit be7fc7a). The model bench's oscillator now
+carries the buffer and prescaler inputs as their 14 fF a side of input and
+wiring capacitance, as the phase-noise bench does, and its last vtune step
+is held 2.8 ns instead of 4 ns. The bench took 3.6 to 3.7 min a corner in
+`signoff sim` runs on the changed tree, and the lumped loads moved the
+frequency by 0.09 % (band 7, typical).
+

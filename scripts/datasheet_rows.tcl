@@ -28,7 +28,7 @@ set sources {
 set model_sources {
     model_calibration "model"
     model_unreached   "model"
-    model_agreement   "model against extracted (1)"
+    model_agreement   "model against extracted (1), loads lumped"
 }
 
 proc read_file {path} {

@@ -43,6 +43,12 @@ foreach name {SIGNOFF_DIR FLOW_HOME} {
         stop "$name is not set"
     }
 }
+# The flow's make must not join a calling make's job server: under
+# `make -j2 test` its steps ran out of order and stopped at the floorplan.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
+    unset -nocomplain env($name)
+}
+
 # the cores that signoff gives the command
 set cores 1
 if {[info exists env(OMP_NUM_THREADS)] && [string is integer -strict $env(OMP_NUM_THREADS)]} {

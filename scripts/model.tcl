@@ -16,10 +16,11 @@ namespace eval model {
 
     # transient of one run
     # Each run starts from the operating point with an 80 fC differential
-    # kick, which brings the tank near its final amplitude within 2 ns.
-    # Start-up from noise is judged by the tune bench. A vtune step is held
-    # 3.8 ns, because the varactor's gate bias settles some 3 ns after it.
-    variable window_ends     {4.0e-9 8.0e-9 12.0e-9}
+    # kick, which settles the tank within 3 ns. Start-up from noise is
+    # judged by the tune bench. The step to mid vtune is held 4.2 ns,
+    # because the varactor's gate bias recovers over some 3 ns after it.
+    # The step up from mid settles within 1.5 ns.
+    variable window_ends     {4.0e-9 8.2e-9 11.0e-9}
     variable ramp            0.2e-9
     variable margin          0.05e-9
     variable kick            "pwl(0 0 10p 0 20p 8m 30p 0)"
@@ -237,6 +238,11 @@ proc model::vtune_source {levels} {
     return "dc [lindex $levels 0] pwl([join $points { }])"
 }
 
+# The buffer and prescaler inputs stand as their input capacitance with the
+# top-level wiring, 14 fF a side as in the phase-noise bench. With the
+# devices themselves a run took 1.6 times as long, which the planted bank
+# fault's rerun, three corners in turn, could not afford in CI. They moved
+# the frequency by 0.09 % (band 7, typical).
 proc model::deck {name code levels root seed} {
     variable window_ends
     variable margin
@@ -248,13 +254,12 @@ proc model::deck {name code levels root seed} {
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
         ".include $root/circuit/vco_osc.spice" \
-        ".include $root/circuit/cml_div2.spice" \
-        ".include $root/benches/tune_dut.spice" \
         ".options method=gear reltol=1e-4" \
         "" \
         "* oscillator and its loads" \
-        "Xdut    tp tn outp outn vcc vdd 0 iref vtune band3 band2 band1 band0 vbn  tune_dut" \
-        "Rload   outp    outn    100" \
+        "Xosc    tp tn vcc vdd 0 iref vtune band3 band2 band1 band0 vbn  vco_osc" \
+        "XLp     tp      0       cparasitic c=14f" \
+        "XLn     tn      0       cparasitic c=14f" \
         "" \
         "* supplies, band and vtune" \
         "Vcc     vccs    0       dc {vdd}" \

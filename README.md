@@ -77,7 +77,7 @@ and installs the Debian packages that are missing.
 | Tool              | Use                                               |
 |-------------------|---------------------------------------------------|
 | signoff           | Sign-off of every configuration in signoff/, extraction |
-| OpenROAD flow     | Stock ORFS for ihp-sg13g2 in $FLOW_HOME, sacvco_cal |
+| OpenROAD, Yosys, ORFS | Stock OpenROAD flow for ihp-sg13g2 in $FLOW_HOME, on sacvco_cal |
 | ngspice 45        | Circuit simulation, d_cosim with Icarus (ivlng)   |
 | Icarus Verilog 13 | Counter in d_cosim, model and logic testbenches   |
 | Magic 8.3         | Layout of the drawn blocks from the kit's generators |
@@ -107,7 +107,14 @@ the crossings of process, supply and temperature
 (crossings/sacvco_crossings.toml, outside signoff/ so that CI does not run
 it), and the sacvco crossings document records the results. `make plots`
 makes the datasheet plots from the run folders that `make signoff` leaves,
-and the pictures of the drawn blocks.
+and the pictures of the drawn blocks. `make datasheet RUN="..."` writes
+the datasheet's row tables from the same folders, with RUN naming the run.
+
+Any bench runs alone with `signoff sim signoff/sacvco.toml BENCH --corner
+typical`. The model bench writes the model's table at its corner and
+calibrates in Icarus, the logic bench runs sacvco_cal's testbench and reset
+test, and the flow bench runs the stock OpenROAD flow on sacvco_cal. The
+logic and flow benches have no corner.
 
 benches/buffer_dev.sp is a development bench outside CI. It prints the
 output buffer's swing, Vce and power, and the input capacitance of the
