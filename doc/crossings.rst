@@ -25,17 +25,17 @@ tune loop").
 
 The table lists the crossings.
 
-==================  =======  ========  ======  ========  =====  ========
-Crossing            Process  Passives  HBT     vcc, vdd  Temp   Case
-==================  =======  ========  ======  ========  =====  ========
-slow                ss       wcs       wcs     2.25, 1.08  -20  (a)
-slow_hot            ss       wcs       wcs     2.25, 1.08   85  (c)
-fast_low            ff       bcs       bcs     2.25, 1.08   85  (b)
-typical_cold_high   tt       typical   typical 2.75, 1.32  -20  (d)
-fast_cold           ff       bcs       bcs     2.75, 1.32  -20  (d)
-slow_fast_passives  ss       bcs       wcs     2.25, 1.08  -20  (e)
-fast_slow_passives  ff       wcs       bcs     2.75, 1.32   85  (e)
-==================  =======  ========  ======  ========  =====  ========
+==================  =======  ========  =======  ==========  =====  ========
+Crossing            Process  Passives  HBT      vcc, vdd    Temp   Case
+==================  =======  ========  =======  ==========  =====  ========
+slow                ss       wcs       wcs      2.25, 1.08  -20    (a)
+slow_hot            ss       wcs       wcs      2.25, 1.08  85     (c)
+fast_low            ff       bcs       bcs      2.25, 1.08  85     (b)
+typical_cold_high   tt       typical   typical  2.75, 1.32  -20    (d)
+fast_cold           ff       bcs       bcs      2.75, 1.32  -20    (d)
+slow_fast_passives  ss       bcs       wcs      2.25, 1.08  -20    (e)
+fast_slow_passives  ff       wcs       bcs      2.75, 1.32  85     (e)
+==================  =======  ========  =======  ==========  =====  ========
 
 2 Results
 =========
@@ -149,7 +149,7 @@ fast_low            12.23   14.84   39.1     473.1  1.293  1.138  0.429  0.514  
 typical_cold_high   11.66   14.37   36.8     522.9  1.455  1.347  0.452  0.538  1.556   6.9
 fast_cold           12.23   14.93   40.2     544.7  1.477  1.349  0.495  0.614  1.698   6.0
 slow_fast_passives  12.17   14.73   38.5     430.3  1.387  1.214  0.418  0.500  1.457   8.8
-fast_slow_passives  11.21   13.97   no run   no run 1.332  1.327  no run 0.489  1.356   no run
+fast_slow_passives  11.21   13.97   none     none   1.332  1.327  none   0.489  1.356   none
 ==================  ======  ======  =======  =====  =====  =====  =====  =====  ======  ======
 
 Its one-band, prescaler and buffer figures are these.

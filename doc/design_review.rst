@@ -16,7 +16,7 @@ Severity is blocker (a binding row fails as planned), major (a row fails or
 passes falsely in a case that the plan allows) or minor.
 
 The table gives each finding with the run or test that covers it and where
-it stands now, from the CI run of 2026-12-23 on commit 7ce9514 (`.ci/run` on a
+it stands now, from the CI run of 2026-12-24 on commit 80873ec (`.ci/run` on a
 clean clone), with the core, bank and varactor simulated from their extracted
 layouts. "Listed" means that the row is on the pending list with its figure.
 
@@ -127,9 +127,9 @@ layouts. "Listed" means that the row is on the pending list with its figure.
      - Injections in sequence in one transient per node, only the nodes
        that carry 95 % of the noise, one half, minutes = 60.
      - tcltest of the sequential ISF on a synthetic sinusoid, each bench
-       timed (bench times). The run limit holds: 39 to 42 min a corner on
-       the extracted netlists, under minutes = 60, but about twice the
-       plan's 20 CPU-min a corner (bench times).
+       timed (bench times). The run limit holds: 46 to 50 min a corner on the
+       extracted netlists with the pushing run, under minutes = 60, but
+       about twice the plan's 20 CPU-min a corner (bench times).
    * - 12
      - No vtune level is set for calibration. With vtune resting at 0.1 V
        the search can pick a band whose fine-tune range starts above the
@@ -208,10 +208,10 @@ or showed too kindly. Each fix was run as recorded in the design failures.
      - Project rows at -20 C, 2.75 V and 1.32 V at the typical and fast
        corners, in tune and startup.
      - rows vce_peak_cold_high and vce_peak_cold_high_whole. Met, 1.475 V in
-       tune and 1.455 V in the whole circuit, both at the fast corner. The
-       same case is run again among the crossings, where the varactor's
-       sg13_lv stress reaches 1.354 to 1.358 V, listed
-       (crossing-cold_high_varactor).
+       tune and 1.455 V in the whole circuit, both at the fast corner. In
+       the same runs the varactor's sg13_lv stress reaches 1.346 to
+       1.347 V and a converter device's 1.327 to 1.330 V, listed
+       (crossing-cold_high_varactor, crossing-cold_high_converter).
    * - 18
      - Bank drivers over 1.32 V at the fast corner (1.342 V), the tank's
        common-mode ripple reaching them through the switch gates.
@@ -240,10 +240,11 @@ or showed too kindly. Each fix was run as recorded in the design failures.
      - The estimator finds the band and vtune nearest 13 GHz at its own
        corner and prints them with its five largest contributors and the
        rppd share.
-     - row phase_noise at the three corners. Met, -102.5, -102.8 and -104.1
-       dBc/Hz (estimates) at the typical, slow and fast corners, in bands 8,
-       11 and 5. The two core transistors' shot noise gives 74 to 84 % of the
-       total and the 80 rppd resistors 3.9 to 5.0 %. Tests of the search on a
+     - row phase_noise at the three corners. Met, -102.27, -101.79 and
+       -102.64 dBc/Hz (estimates, low-frequency term included) at the
+       typical, slow and fast corners, in bands 8, 11 and 5. The two core
+       transistors' shot noise gives 74 to 84 % of the ISF part and the 80
+       rppd resistors 3.9 to 5.0 %. Tests of the search on a
        synthetic oscillator, end to end on an ideal banded oscillator, and of
        the contributor shares.
    * - 21

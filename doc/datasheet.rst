@@ -1,0 +1,393 @@
+.. ------------------------------------------------------------------
+.. datasheet.rst  sacvco 13 GHz LC VCO macro datasheet
+.. ------------------------------------------------------------------
+
+=================================
+sacvco 13 GHz LC VCO, IHP SG13G2
+=================================
+
+1 Description
+=============
+
+sacvco is a 13 GHz LC VCO hard macro on IHP SG13G2 for the clock multiplier
+of an optical-link transceiver. A balanced Colpitts core of two npn13G2
+halves in antiphase drives a center-tapped tank coil, with cap_cmim
+feedback from each collector to its emitter and from each emitter to
+ground. A 4-bit binary MIM bank sets the coarse band and an AC-coupled
+sg13_lv MOS varactor the fine tune. An emitter-follower buffer drives a
+100 ohm differential load. A CML divide-by-64 prescaler and a CML-to-CMOS
+converter feed the calibration logic sacvco_cal, which counts prescaler
+edges over a window of reference cycles at start-up and selects the band
+nearest a target count by a successive-approximation search.
+
+The core, the bank and the varactor are drawn and every bench simulates
+them from their extracted layouts. The tail, bias, buffer, prescaler and
+converter are schematics with estimated wire loads, the coil is a lumped
+model and sacvco_cal is placed and routed by the kit's OpenROAD flow.
+Phase noise is an estimate from the impulse sensitivity function and
+.noise densities, because ngspice has no periodic noise analysis.
+
+2 Block diagram and ports
+=========================
+
+2.1 Block diagram
+-----------------
+
+The signal path is shown below.
+
+::
+
+                 vcc --8 ohm-- tank_coil (2 x 0.215 nH, k 0.5, Q 12)
+                                   |
+     band[3:0] -- cap_bank [drawn] +- tp/tn -- vco_core [drawn] (Q1/Q2, Cf1, Cf2)
+     vtune ----- varactor [drawn] -+               |
+                                   |           vco_tail (legs on band3, band2)
+                                   |               |
+                                   |           bias <- iref
+              +--------------------+-------------+
+              |                                  |
+         out_buffer -- outp/outn         prescaler (/64) -- cml2cmos -- div_out
+         (EF + pair)   100 ohm           (EF + 6 CML /2)    (1.2 V)      |
+                                                                     sacvco_cal
+                                                   clk_ref, target -->  | --> band[3:0]
+
+2.2 Analog macro
+----------------
+
+The macro sacvco has the ports below, in SPICE order.
+
+=======================  =========  ===========  =============================================
+Port                     Direction  Domain       Function
+=======================  =========  ===========  =============================================
+vcc                      supply     2.5 V        Analog supply
+vdd                      supply     1.2 V        Logic supply, converter, bank and varactor bias
+gnd                      ground                  Common ground and substrate
+iref                     input                   100 uA reference current pushed in
+vtune                    input      0 to vdd     Fine tune, frequency rises with voltage
+band3 band2 band1 band0  input      1.2 V CMOS   Coarse band, code 0 is the lowest frequency
+outp outn                output     CML          Differential output into 100 ohm
+div_out                  output     1.2 V CMOS   Prescaler output at f/64
+=======================  =========  ===========  =============================================
+
+A bank bit at 0 switches its capacitor in, so the frequency rises with the
+band code.
+
+2.3 Calibration logic
+---------------------
+
+sacvco_cal has the ports below. It runs on vdd.
+
+============  =========  ========  ==========================================
+Port          Direction  Clock     Function
+============  =========  ========  ==========================================
+clk_ref       input      (clock)   Reference clock, 156.25 MHz
+rst_n         input      async     Reset, asserted low
+start         input      clk_ref   Starts a search while idle
+div_clk       input      (clock)   div_out of the macro
+target[11:0]  input      clk_ref   Wanted count, f x 1.024e-7 for f in Hz
+band[3:0]     output     clk_ref   Band code to the macro
+count[11:0]   output     clk_ref   Last count read back
+busy          output     clk_ref   Search in progress
+done          output     clk_ref   Search finished, band holds the result
+============  =========  ========  ==========================================
+
+vtune must be held at vdd/2 while busy is high, so that the chosen band can
+reach its target with vtune anywhere from 0.1 V to vdd - 0.1 V.
+
+3 Operating conditions
+======================
+
+The macro is specified over the conditions below. The three corners of the
+table in section 4 tie process, supplies and temperature together.
+
+==================  ==================  ============================================
+Quantity            Range               Note
+==================  ==================  ============================================
+vcc                 2.25 to 2.75 V      Analog supply
+vdd                 1.08 to 1.32 V      Logic supply
+Temperature         -20 to 85 C
+iref                100 uA              Pushed into the macro
+vtune               0.1 to vdd - 0.1 V  Range over which coverage is judged
+Output load         100 ohm             Differential, between outp and outn
+clk_ref             156.25 MHz          Calibration window of 1024 cycles
+==================  ==================  ============================================
+
+The corners are these.
+
+========  =======  ======  ======  ======  ======================
+Corner    Process  vcc     vdd     Temp    Resistors, MIM, HBT
+========  =======  ======  ======  ======  ======================
+typical   tt       2.5 V   1.2 V   27 C    typical
+slow      ss       2.25 V  1.08 V  -20 C   wcs
+fast      ff       2.75 V  1.32 V  85 C    bcs
+========  =======  ======  ======  ======  ======================
+
+4 Characteristics
+=================
+
+The tables below give every row at each corner with its limit, the margin
+at the worst corner (negative where the row is missed) and the source of
+its figures. They are generated from the sign-off values of the CI run of 2026-12-24 on commit 80873ec and
+included here. Source (1) means that the core, the bank and the varactor
+are simulated from their extracted layouts (capacitance only) and the
+tail, bias, coil, buffer and prescaler from their schematics with
+estimated wire loads. A missed row is listed in the pending list with its
+reason and best figure.
+
+.. include:: datasheet_rows.rst
+
+The four planted faults are caught in the same run. Cf1 and Cf2 exchanged
+in the core take the one-band amplitude to 0.194 to 0.249 V
+(one_band_amplitude_low). One Cf2 drawn at another size fails the core's
+LVS. Bank bit 3 drawn and written with four units instead of eight takes
+the calibration error to 5.56 band steps at the fast corner
+(model_calibration). A search that keeps a bit when the count is above
+the target fails the logic bench.
+
+5 Phase noise
+=============
+
+The phase noise at 1 MHz offset is an estimate. ngspice has no periodic
+noise analysis, so the estimator builds the impulse sensitivity function
+(ISF) of the tank node tp from charge injections at 32 phases of a settled
+transient and weights each device's white-noise density from .noise by
+its noise-modulating function. Sources shared by both halves give nothing
+in the differential .noise, so their densities at 1 MHz are multiplied by
+the measured pushing and added as a frequency-modulation term. Each figure
+below is normalised to 13 GHz and comes from the CI run of 2026-12-24 on commit 80873ec.
+
+The estimate at each corner is given below, in the band and at the vtune
+nearest 13 GHz that the bench finds at that corner.
+
+========  ====  =========  ========  ========  =============  ========
+Corner    Band  vtune      Carrier   ISF part  Low-frequency  Estimate
+                (V)        (GHz)     (dBc/Hz)  (dBc/Hz)       (dBc/Hz)
+========  ====  =========  ========  ========  =============  ========
+typical   8     0.742      13.023    -102.48   -115.64        -102.27
+slow      11    0.538      12.999    -102.81   -108.56        -101.79
+fast      5     0.600      12.988    -104.11   -108.06        -102.64
+========  ====  =========  ========  ========  =============  ========
+
+The two core transistors' shot noise gives 74 to 84 % of the ISF part,
+the coil's loss resistance 9 to 12 % and the 80 rppd resistors 3.9 to
+5.0 %. The low-frequency term is led by the varactor's gate bias vg and by
+vtune's 1 kohm source, because the slow and fast corners settle at 13 GHz
+where the tuning gain is highest. The tail reference vbt gives -127 to
+-118 dBc/Hz, 15 dB or more under the estimate, so it is not filtered. The ISF
+at tp is shown below at the three corners.
+
+.. image:: plots/isf_corners.png
+
+6 Pushing
+=========
+
+The pnoise bench steps each shared source in a window of its own in one
+transient and reads the frequency shift against an undisturbed run with
+the same seed. The first table gives the pushing at each corner, in the band and at the
+vtune of section 5, with each source's density at 1 MHz. vcc
+and vdd are ideal sources in the bench, so only their pushing is given. A
+supply with a noise density S (V^2/Hz) at offset fm adds
+K^2 S / (2 fm^2) to the phase noise, with K the pushing in Hz/V.
+
+=====================  ==============  ==============  ==============  ====================
+Source                 Typical         Slow            Fast            Density at 1 MHz
+=====================  ==============  ==============  ==============  ====================
+Tail current (MHz/mA)  -6.09           -11.56          16.89           pushing only
+vtune (MHz/V)          315.1           779.5           683.9           3.7 to 4.5 nV/rtHz
+vcc (MHz/V)            -56.2           -159.4          -130.6          ideal in the bench
+vdd (MHz/V)            -31.4           -58.0           -24.1           ideal in the bench
+vbt, tail reference    -36.0           -64.8           118.9           15 to 18 nV/rtHz
+vbc, MOS tail gate     -15.8           -33.5           90.5            11 to 13 nV/rtHz
+vb, core base          -11.3           -12.3           -11.1           6.6 to 6.7 nV/rtHz
+vg, varactor gate      -290.1          -709.1          -611.2          6.0 to 6.8 nV/rtHz
+=====================  ==============  ==============  ==============  ====================
+
+The levels that these densities give at 1 MHz are below.
+
+=====================  ========  ========  ========
+Source (dBc/Hz)        Typical   Slow      Fast
+=====================  ========  ========  ========
+vtune                  -120.85   -113.72   -113.35
+vg                     -117.69   -110.50   -110.61
+vbt                    -127.37   -121.51   -117.91
+vbc                    -137.50   -131.75   -121.53
+vb                     -145.58   -144.63   -145.65
+Sum                    -115.64   -108.56   -108.06
+=====================  ========  ========  ========
+
+The logic supply pushes 0.04 to 0.10 of the vtune gain. The node rows are
+in MHz/V.
+
+7 Calibration
+=============
+
+7.1 Search
+----------
+
+sacvco_cal counts div_out over 1024 cycles of clk_ref, so a target count
+is f x 1.024e-7 (1331 at 13 GHz, about 16 counts a band step). It sets
+each band bit from bit 3 down, waits 16 reference cycles, counts, and
+keeps the bit when the count is at or below the target. The enable
+crosses into the div_clk domain through a two-stage synchroniser, and the
+count is read 8 reference cycles after the enable has fallen. Every count
+is stored with its code. The result C then lies at or below the target
+and C + 1 above it, and the nearer of the two is chosen, C on a tie. A
+successive-approximation search has always counted C + 1 unless C = 15,
+and C unless C = 0, so a fifth window is needed only at C = 0, where it
+counts band 0. A target below band 0 ends at band 0 and one above band 15
+at band 15. After reset band is 8, count 0, and busy and done are low.
+
+The search takes the reference cycles below.
+
+============================================  =================
+Step                                          Reference cycles
+============================================  =================
+Settling after a band change                  16
+Counting window                               1024
+Read-back after the enable falls              8
+Decision                                      1
+Comparison and choice, at the end             2
+Four windows, no fifth                        4197 (26.9 us)
+Five windows, result band 0                   5247 (33.6 us)
+============================================  =================
+
+vtune must be held at vdd/2 while busy is high. The search in the model
+for a target of 12.91 GHz at the typical corner is shown below.
+
+.. image:: plots/calibration_search.png
+
+7.2 Accuracy in the model
+-------------------------
+
+The model bench runs every band at vtune 0.1 V, vdd/2 and vdd - 0.1 V
+on the oscillator (the extracted core, bank and varactor) with the buffer
+and prescaler inputs as 14 fF a side, writes the table of the real-number
+model, and calibrates eight targets evenly spaced from 12.4
+to 13.6 GHz with sacvco_cal in Icarus. The error is the distance of the
+chosen band at vdd/2 from the target, in local band steps. The model is
+then compared with fresh transistor runs at vtune 0.35 V and 0.85 V in
+bands 2, 7 and 12, which the table never used. Figures are from the CI run of 2026-12-24 on commit 80873ec.
+
+The calibration results at each corner are these.
+
+================================  ==========  ==========  ==========  ==========
+Figure                            Typical     Slow        Fast        Limit
+================================  ==========  ==========  ==========  ==========
+Worst error (band steps)          0.474       0.506       0.416       1.0
+Targets out of vtune reach        0           0           0           0
+Model against transistors (%)     0.685       0.700       0.523       1.0
+Bands chosen, 12.4 to 13.6 GHz    5 to 12     8 to 15     1 to 9
+Longest search (us)               26.9        26.9        33.6
+================================  ==========  ==========  ==========  ==========
+
+At the fast corner the bands chosen are 1, 2, 4, 5, 6, 7, 8 and 9, and the
+12.4 GHz target ends at band 1 after a fifth window.
+
+The model's quadratic through three points cannot follow the S-shaped
+tuning curve, so it reads some 0.5 % high at 0.35 V and low at 0.85 V.
+
+7.3 Logic and implementation
+----------------------------
+
+The logic bench runs sacvco_cal around the model with the typical and
+fast tables in Icarus. It covers bit 0 kept, bit 0 rejected with and
+without C counted, a target below band 0, a result of 15, a near tie and
+a reset in the middle of a search, and checks the band, the codes
+visited, busy and done against an expectation derived from the table. A
+target within 1.5 counts of a tie accepts either band. The reset test
+fails on any unknown output after reset.
+
+The stock OpenROAD flow for ihp-sg13g2 places and routes sacvco_cal with
+clk_ref at 156.25 MHz and div_clk at 235 MHz (the fast corner's highest
+frequency over 64), the two clocks in asynchronous groups and rst_n as a
+false path. Each corner is timed in its own session with a 5 % derate.
+The results, from the CI run of 2026-12-24 on commit 80873ec on the routed layout, are these.
+
+================================  ========================================
+Figure                            Value
+================================  ========================================
+Routing DRC and antenna errors    0
+Worst slack                       +0.072 ns, hold at fast, div_clk reset
+                                  synchroniser
+Setup slack, slow                 +0.429 ns, result to upper_nearer
+Hold slack, slow                  +0.237 ns
+Setup slack, fast                 +3.120 ns, counter bit 0 to bit 11
+Cells, area                       1791 cells, 24712 um2 of standard cells
+================================  ========================================
+
+8 Crossings and mismatch
+========================
+
+Eight fixed-seed mismatch samples run at the typical corner for the
+one-band oscillator, the output buffer and the prescaler. The rows
+one_band_amplitude_mismatch, one_band_frequency_spread,
+buffer_swing_mismatch and prescaler_mismatch in section 4 give their
+results, all met.
+
+The crossings of process, supply and temperature that the locked corners
+do not tie together are run outside CI and recorded in the sacvco
+crossings document, sections 2 and 3. Three cases are unmet and listed.
+At slow process, 85 C and low supplies
+bands 0 to 4 do not start, because the tail current does not rise with
+temperature. At -20 C with vcc 2.75 V and vdd 1.32 V the varactor pair's
+sg13_lv stress reaches 1.347 V (typical process) and 1.346 V (fast), and
+a converter device in the whole circuit 1.330 V and 1.327 V, against
+1.32 V.
+
+9 Layout
+========
+
+The core, the bank and the varactor are drawn by Magic Tcl scripts from
+the kit's device generators. Each is mirror-symmetric about its vertical
+axis, has no DRC error and matches its schematic in LVS. The coil, tail,
+bias, buffer, prescaler and converter are not drawn.
+
+==========  ==============  ==========  ==========================================
+Block       Size (um)       Area (um2)  Content
+==========  ==============  ==========  ==========================================
+vco_core    57.6 x 49.5     2851        Q1, Q2 npn13G2, Cf1, Cf2, base bypass
+cap_bank    49.2 x 194.1    9545        16 unit cells and 2 dummies, drivers, dividers
+varactor    44.4 x 102.3    4546        MOS pair, coupling MIMs, gate bias from vcc
+==========  ==============  ==========  ==========================================
+
+.. image:: plots/vco_core_layout.png
+
+.. image:: plots/cap_bank_layout.png
+
+.. image:: plots/varactor_layout.png
+
+10 Limits of the simulation
+===========================
+
+The figures hold within these limits.
+
+- Phase noise is an estimate from the ISF and .noise, not a periodic noise
+  analysis, and its densities are those of the operating point.
+- The tank coil is a lumped model with Q of 12 at 13 GHz, written as a
+  T-equivalent with no K element. Magic extracts no inductance and no
+  resistance, so the drawn blocks carry their extracted capacitance only.
+- The macro as a whole is not drawn. Its top-level wiring is an estimated
+  6 fF a side on the tank, and the undrawn blocks carry estimated wire
+  loads.
+- Devices are silent in a transient, so every start-up is driven by seeded
+  noise sized from .noise.
+- Calibration over five windows (34 us) runs only in the model. The whole
+  circuit runs 60 ns with the counter in d_cosim.
+- The OpenROAD flow uses one extraction rule set for both corners, so only
+  the 5 % derate separates their wire delays.
+
+11 Curves
+=========
+
+The tuning of the sixteen bands at the three corners and the start-up of
+the whole circuit at the typical corner are shown below, from the CI run of 2026-12-24 on commit 80873ec.
+
+.. image:: plots/tune_corners.png
+
+.. image:: plots/startup_typical.png
+
+The plots are generated files. scripts/plots.tcl makes them with gnuplot
+from the run folders that `make signoff` leaves, and the pictures of the
+drawn blocks come from scripts/layout_png.py (`make plots`). The row
+tables of section 4 come from scripts/datasheet_rows.tcl (`make
+datasheet`).
