@@ -154,7 +154,7 @@ proc search_plot {spec png} {
         error "search trace $trace does not exist"
     }
     gnuplot [join [concat [header $png \
-            "sacvco_cal search in the model, typical table"] [list \
+            "sacvco\\_cal search in the model, typical table"] [list \
         "set xlabel 'time (us)'" \
         "set ylabel 'band code'" \
         "set y2label 'count'" \
