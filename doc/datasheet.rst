@@ -60,7 +60,7 @@ The macro sacvco has the ports below, in SPICE order.
 Port                     Direction  Domain       Function
 =======================  =========  ===========  =============================================
 vcc                      supply     2.5 V        Analog supply
-vdd                      supply     1.2 V        Logic supply, converter, bank and varactor bias
+vdd                      supply     1.2 V        Logic supply, converter and bank drivers
 gnd                      ground                  Common ground and substrate
 iref                     input                   100 uA reference current pushed in
 vtune                    input      0 to vdd     Fine tune, frequency rises with voltage
@@ -283,8 +283,6 @@ Longest search (us)               26.9        26.9        33.6
 At the fast corner the bands chosen are 1, 2, 4, 5, 6, 7, 8 and 9, and the
 12.4 GHz target ends at band 1 after a fifth window.
 
-The model's quadratic through three points cannot follow the S-shaped
-tuning curve, so it reads some 0.5 % high at 0.35 V and low at 0.85 V.
 
 7.3 Logic and implementation
 ----------------------------
@@ -332,13 +330,16 @@ bands 0 to 4 do not start, because the tail current does not rise with
 temperature. At -20 C with vcc 2.75 V and vdd 1.32 V the varactor pair's
 sg13_lv stress reaches 1.347 V (typical process) and 1.346 V (fast), and
 a converter device in the whole circuit 1.330 V and 1.327 V, against
-1.32 V.
+1.32 V (tune and startup at that condition for the rows
+vce_peak_cold_high and vce_peak_cold_high_whole, CI run of commit
+80873ec).
 
 9 Layout
 ========
 
 The core, the bank and the varactor are drawn by Magic Tcl scripts from
-the kit's device generators. Each is mirror-symmetric about its vertical
+the kit's device generators. Sizes and areas are those of the layouts that
+the CI run of commit 80873ec built. Each is mirror-symmetric about its vertical
 axis, has no DRC error and matches its schematic in LVS. The coil, tail,
 bias, buffer, prescaler and converter are not drawn.
 

@@ -47,7 +47,7 @@ The macro `sacvco` has the ports below, in SPICE order.
 | Port                    | Direction | Domain          | Function                                    |
 |-------------------------|-----------|-----------------|---------------------------------------------|
 | vcc                     | supply    | 2.5 V           | Analog supply                               |
-| vdd                     | supply    | 1.2 V           | Logic supply, converter, bank and varactor bias |
+| vdd                     | supply    | 1.2 V           | Logic supply, converter and bank drivers    |
 | gnd                     | ground    |                 | Common ground and substrate                 |
 | iref                    | input     |                 | 100 uA reference current pushed in          |
 | vtune                   | input     | 0 to vdd        | Fine tune, frequency rises with voltage     |
