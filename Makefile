@@ -94,13 +94,21 @@ unit:
 	tclsh tests/all.tcl
 
 # every configuration, whole
-# The pending list is printed whatever the verdict.
+# The pending list is printed whatever the verdict, and after it every
+# failed or unrun item that no pending row holds, so that the end of the
+# CI log names what failed.
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
+	@rm -rf $(BUILD)/runs; mkdir -p $(BUILD)/runs; status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    { signoff run $$config; echo $$? > $(BUILD)/runs/$$name.rc; } 2>&1 \
+	        | tee $(BUILD)/runs/$$name.txt; \
+	    [ "$$(cat $(BUILD)/runs/$$name.rc)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== failed and not pending"; \
+	grep -h -E '^(FAIL|ERROR) |^SIGNOFF (FAIL|ERROR)|^ +(fail|error) ' $(BUILD)/runs/*.txt \
+	    | grep -v -F '[open:' || echo "none"; \
 	exit $$status
 
 pending:

@@ -327,3 +327,36 @@ is held 2.8 ns instead of 4 ns. The bench took 3.6 to 3.7 min a corner in
 `signoff sim` runs on the changed tree, and the lumped loads moved the
 frequency by 0.09 % (band 7, typical).
 
+
+5 Continuous integration
+========================
+
+**CI of commit 695f1b0 failed with no failed item in its log.** The
+project's CI of the commit submitted with the real-number model exited
+with 2 after 58 min. The part of its log on record ends with the vco_core
+configuration, which passed, and the pending list, so the failed item is
+not known. A fresh clone of the same commit passed here (CI run of
+2026-12-24, 05:36 to 06:45 UTC), in 68.4 min: sacvco's benches took 57.1
+min and its planted faults 10.5 min. A run without the faults' 10.5 min
+would have taken 57.9 min, which fits a faults check that ended within
+seconds. signoff copies the whole project for each of the three faults at
+once, 878 MB with the run folders, 603 MB of it the phase-noise bench's
+waveforms. The cause is not established. The sign-off output now ends
+with every failed item that no pending row holds, and the phase-noise
+bench and the startup bench's count script delete their waveforms once
+they have printed their figures, which leaves about 125 MB to copy.
+
+**The phase-noise runs came within 3 min of their time-out.** In the same
+rerun the three pnoise runs took 54.3 to 57.1 min against the bench's 60
+min (46.3 to 49.6 min in the CI run of commit 80873ec), and the CI took
+over the architecture's 60 min. Every run after the band search ran 30 ns
+of settling, the script's default, although the amplitude is within 1 % of
+its final value at 10 ns at every corner, as the check before the pushing
+windows shows. The bench now starts the injections after 12 ns, which
+shortens the reference, sequence and check runs by 18 ns each. In
+`signoff sim` runs of 2026-12-24 at each corner (three at once) the bench
+took 38.1, 39.8 and 41.8 min (typical, slow, fast), and the estimates
+moved by 0.02 dB or less: -102.29, -101.77 and -102.64 dBc/Hz. A larger
+time step did not help: with half as many steps a period the reference
+run took the same 4.9 min, which suggests that the error control, not
+the step limit, sets the steps.

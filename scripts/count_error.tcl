@@ -3,10 +3,13 @@
 # count_error.tcl  counter advance against div_out edges
 # ------------------------------------------------------------------
 #
-# usage: tclsh scripts/count_error.tcl ?-window START END? ?FILE? ?VDD_LOGIC?
+# usage: tclsh scripts/count_error.tcl ?-window START END? ?-drop? ?FILE? ?VDD_LOGIC?
 #
 # FILE defaults to counter.txt in $SIGNOFF_DIR and VDD_LOGIC to
 # $SIGNOFF_VDD_LOGIC, as signoff runs the startup bench's post command.
+# -drop deletes FILE once the figure is printed: the startup runs' counter
+# waveforms come to 150 MB, and signoff copies the project whole for each
+# planted fault.
 
 source [file join [file dirname [file normalize [info script]]] wavefile.tcl]
 
@@ -148,6 +151,7 @@ proc count_error::window {data vdd_logic} {
 proc count_error::main {arguments} {
     set start ""
     set end ""
+    set drop 0
     set positional {}
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
@@ -155,13 +159,16 @@ proc count_error::main {arguments} {
             -window {
                 set arguments [lassign $arguments start end]
             }
+            -drop {
+                set drop 1
+            }
             default {
                 lappend positional $word
             }
         }
     }
     if {[llength $positional] > 2} {
-        error "usage: count_error.tcl ?-window START END? ?FILE? ?VDD_LOGIC?"
+        error "usage: count_error.tcl ?-window START END? ?-drop? ?FILE? ?VDD_LOGIC?"
     }
     lassign $positional path vdd_logic
     if {$path eq ""} {
@@ -199,6 +206,9 @@ proc count_error::main {arguments} {
     puts "count_error: counter registers a div_out edge $latency edges later"
     puts [format "count_error: window %.4g to %.4g s" $start $end]
     puts "count_error = $count_error"
+    if {$drop} {
+        file delete $path
+    }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

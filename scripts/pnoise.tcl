@@ -1133,6 +1133,19 @@ proc pnoise::report {run} {
     }
 }
 
+# The transient waveforms come to about 200 MB a corner. Once the
+# estimate is printed only the decks, logs and noise.raw stay in the run
+# folder, which signoff copies whole for each fault. A failed run keeps
+# its waveforms.
+proc pnoise::drop_waveforms {} {
+    foreach pattern {search*.txt reference.txt undisturbed.txt sequence.txt half.txt
+            pushing.txt other.txt} {
+        foreach path [glob -nocomplain -type f $pattern] {
+            file delete $path
+        }
+    }
+}
+
 proc pnoise::main {arguments} {
     set run [options $arguments]
     file mkdir [dict get $run directory]
@@ -1143,6 +1156,7 @@ proc pnoise::main {arguments} {
         set run [dict merge $run [$step $run]]
     }
     report $run
+    drop_waveforms
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

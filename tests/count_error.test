@@ -180,4 +180,13 @@ test count_error-2.5 {a missing SIGNOFF_DIR fails} -body {
     exec env -u SIGNOFF_DIR tclsh $script
 } -returnCodes error -match glob -result {*SIGNOFF_DIR is not set*}
 
+test count_error-2.6 {-drop deletes the waveform once the figure is printed} -setup {
+    set run [makeDirectory dropped [file join $directory]]
+    set path [file join $run counter.txt]
+    counter_wave $path
+} -body {
+    set output [exec tclsh $script -drop $path 1.2]
+    list [regexp -line {^count_error = 0$} $output] [file exists $path]
+} -result {1 0}
+
 cleanupTests

@@ -101,6 +101,22 @@ test pnoise-3.2 {the noise seed is the header's} -body {
     unset ::env(SIGNOFF_HEADER)
 } -result 7
 
+test pnoise-3.3 {the transient waveforms go, the decks, logs and noise file stay} -setup {
+    set folder [makeDirectory drop]
+    foreach name {search1.txt search12.txt reference.txt undisturbed.txt sequence.txt
+            half.txt pushing.txt other.txt noise.raw worker0.sp worker0.log notes.txt} {
+        close [open [file join $folder $name] w]
+    }
+    set before [pwd]
+    cd $folder
+} -body {
+    pnoise::drop_waveforms
+    lsort [glob -nocomplain -tails -directory $folder *]
+} -cleanup {
+    cd $before
+    removeDirectory drop
+} -result {noise.raw notes.txt worker0.log worker0.sp}
+
 # ----------------------------------------------------------------------
 # command line
 # ----------------------------------------------------------------------
