@@ -127,7 +127,7 @@ fast      ff       2.75 V  1.32 V  85 C    bcs
 
 The tables below give every row at each corner with its limit, the margin
 at the worst corner (negative where the row is missed) and the source of
-its figures. They are generated from the sign-off values of the CI run of 2026-12-24 on commit 80873ec and
+its figures. They are generated from the sign-off values of the CI run of 2026-12-24 on commit 65dc852 and
 included here. Source (1) means that the core, the bank and the varactor
 are simulated from their extracted layouts (capacitance only) and the
 tail, bias, coil, buffer and prescaler from their schematics with
@@ -154,7 +154,7 @@ transient and weights each device's white-noise density from .noise by
 its noise-modulating function. Sources shared by both halves give nothing
 in the differential .noise, so their densities at 1 MHz are multiplied by
 the measured pushing and added as a frequency-modulation term. Each figure
-below is normalised to 13 GHz and comes from the CI run of 2026-12-24 on commit 80873ec.
+below is normalised to 13 GHz and comes from the CI run of 2026-12-24 on commit 65dc852.
 
 The estimate at each corner is given below, in the band and at the vtune
 nearest 13 GHz that the bench finds at that corner.
@@ -163,8 +163,8 @@ nearest 13 GHz that the bench finds at that corner.
 Corner    Band  vtune      Carrier   ISF part  Low-frequency  Estimate
                 (V)        (GHz)     (dBc/Hz)  (dBc/Hz)       (dBc/Hz)
 ========  ====  =========  ========  ========  =============  ========
-typical   8     0.742      13.023    -102.48   -115.64        -102.27
-slow      11    0.538      12.999    -102.81   -108.56        -101.79
+typical   8     0.742      13.023    -102.50   -115.64        -102.29
+slow      11    0.538      12.999    -102.79   -108.56        -101.77
 fast      5     0.600      12.988    -104.11   -108.06        -102.64
 ========  ====  =========  ========  ========  =============  ========
 
@@ -192,13 +192,13 @@ K^2 S / (2 fm^2) to the phase noise, with K the pushing in Hz/V.
 =====================  ==============  ==============  ==============  ====================
 Source                 Typical         Slow            Fast            Density at 1 MHz
 =====================  ==============  ==============  ==============  ====================
-Tail current (MHz/mA)  -6.09           -11.56          16.89           pushing only
+Tail current (MHz/mA)  -6.08           -11.56          16.90           pushing only
 vtune (MHz/V)          315.1           779.5           683.9           3.7 to 4.5 nV/rtHz
-vcc (MHz/V)            -56.2           -159.4          -130.6          ideal in the bench
-vdd (MHz/V)            -31.4           -58.0           -24.1           ideal in the bench
-vbt, tail reference    -36.0           -64.8           118.9           15 to 18 nV/rtHz
-vbc, MOS tail gate     -15.8           -33.5           90.5            11 to 13 nV/rtHz
-vb, core base          -11.3           -12.3           -11.1           6.6 to 6.7 nV/rtHz
+vcc (MHz/V)            -56.1           -159.4          -130.7          ideal in the bench
+vdd (MHz/V)            -31.6           -58.0           -24.0           ideal in the bench
+vbt, tail reference    -36.0           -64.7           118.9           15 to 18 nV/rtHz
+vbc, MOS tail gate     -15.9           -33.4           90.4            11 to 13 nV/rtHz
+vb, core base          -11.2           -12.4           -11.1           6.6 to 6.7 nV/rtHz
 vg, varactor gate      -290.1          -709.1          -611.2          6.0 to 6.8 nV/rtHz
 =====================  ==============  ==============  ==============  ====================
 
@@ -209,9 +209,9 @@ Source (dBc/Hz)        Typical   Slow      Fast
 =====================  ========  ========  ========
 vtune                  -120.85   -113.72   -113.35
 vg                     -117.69   -110.50   -110.61
-vbt                    -127.37   -121.51   -117.91
-vbc                    -137.50   -131.75   -121.53
-vb                     -145.58   -144.63   -145.65
+vbt                    -127.38   -121.52   -117.91
+vbc                    -137.46   -131.78   -121.54
+vb                     -145.63   -144.61   -145.66
 Sum                    -115.64   -108.56   -108.06
 =====================  ========  ========  ========
 
@@ -266,7 +266,7 @@ model, and calibrates eight targets evenly spaced from 12.4
 to 13.6 GHz with sacvco_cal in Icarus. The error is the distance of the
 chosen band at vdd/2 from the target, in local band steps. The model is
 then compared with fresh transistor runs at vtune 0.35 V and 0.85 V in
-bands 2, 7 and 12, which the table never used. Figures are from the CI run of 2026-12-24 on commit 80873ec.
+bands 2, 7 and 12, which the table never used. Figures are from the CI run of 2026-12-24 on commit 65dc852.
 
 The calibration results at each corner are these.
 
@@ -299,7 +299,7 @@ The stock OpenROAD flow for ihp-sg13g2 places and routes sacvco_cal with
 clk_ref at 156.25 MHz and div_clk at 235 MHz (the fast corner's highest
 frequency over 64), the two clocks in asynchronous groups and rst_n as a
 false path. Each corner is timed in its own session with a 5 % derate.
-The results, from the CI run of 2026-12-24 on commit 80873ec on the routed layout, are these.
+The results, from the CI run of 2026-12-24 on commit 65dc852 on the routed layout, are these.
 
 ================================  ========================================
 Figure                            Value
@@ -332,14 +332,14 @@ sg13_lv stress reaches 1.347 V (typical process) and 1.346 V (fast), and
 a converter device in the whole circuit 1.330 V and 1.327 V, against
 1.32 V (tune and startup at that condition for the rows
 vce_peak_cold_high and vce_peak_cold_high_whole, CI run of commit
-80873ec).
+65dc852).
 
 9 Layout
 ========
 
 The core, the bank and the varactor are drawn by Magic Tcl scripts from
 the kit's device generators. Sizes and areas are those of the layouts that
-the CI run of commit 80873ec built. Each is mirror-symmetric about its vertical
+the CI run of commit 65dc852 built. Each is mirror-symmetric about its vertical
 axis, has no DRC error and matches its schematic in LVS. The coil, tail,
 bias, buffer, prescaler and converter are not drawn.
 
@@ -381,7 +381,7 @@ The figures hold within these limits.
 =========
 
 The tuning of the sixteen bands at the three corners and the start-up of
-the whole circuit at the typical corner are shown below, from the CI run of 2026-12-24 on commit 80873ec.
+the whole circuit at the typical corner are shown below, from the CI run of 2026-12-24 on commit 65dc852.
 
 .. image:: plots/tune_corners.png
 

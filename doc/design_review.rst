@@ -16,7 +16,7 @@ Severity is blocker (a binding row fails as planned), major (a row fails or
 passes falsely in a case that the plan allows) or minor.
 
 The table gives each finding with the run or test that covers it and where
-it stands now, from the CI run of 2026-12-24 on commit 80873ec (`.ci/run` on a
+it stands now, from the CI run of 2026-12-24 on commit 65dc852 (`.ci/run` on a
 clean clone), with the core, bank and varactor simulated from their extracted
 layouts. "Listed" means that the row is on the pending list with its figure.
 
@@ -127,9 +127,10 @@ layouts. "Listed" means that the row is on the pending list with its figure.
      - Injections in sequence in one transient per node, only the nodes
        that carry 95 % of the noise, one half, minutes = 60.
      - tcltest of the sequential ISF on a synthetic sinusoid, each bench
-       timed (bench times). The run limit holds: 46 to 50 min a corner on the
-       extracted netlists with the pushing run, under minutes = 60, but
-       about twice the plan's 20 CPU-min a corner (bench times).
+       timed (bench times). The run limit holds: 38 to 41 min a corner on the
+       extracted netlists with the pushing run and 12 ns of settling, under
+       minutes = 60, but about twice the plan's 20 CPU-min a corner (bench
+       times).
    * - 12
      - No vtune level is set for calibration. With vtune resting at 0.1 V
        the search can pick a band whose fine-tune range starts above the
@@ -240,7 +241,7 @@ or showed too kindly. Each fix was run as recorded in the design failures.
      - The estimator finds the band and vtune nearest 13 GHz at its own
        corner and prints them with its five largest contributors and the
        rppd share.
-     - row phase_noise at the three corners. Met, -102.27, -101.79 and
+     - row phase_noise at the three corners. Met, -102.29, -101.77 and
        -102.64 dBc/Hz (estimates, low-frequency term included) at the
        typical, slow and fast corners, in bands 8, 11 and 5. The two core
        transistors' shot noise gives 74 to 84 % of the ISF part and the 80
@@ -256,7 +257,8 @@ or showed too kindly. Each fix was run as recorded in the design failures.
        and of the shared bias nodes, and adds their frequency-modulation
        term to the estimate on a line of its own. Tested with a known
        sensitivity and density (tcltest). The tail reference's term is
-       some 25 dB under the total, so it is not filtered. The logic supply
+       15 to 25 dB under the total (fast to typical), so it is not
+       filtered. The logic supply
        pushed 0.58 of the vtune gain through the varactor's gate bias,
        which now comes from vcc (design failures, "Varactor gate bias
        pushed by the logic supply").

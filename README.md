@@ -95,8 +95,10 @@ under 0.1 fF to ground at both nets) and writes the stress probes from
 the netlists that the benches simulate. `make sim` runs the whole circuit
 at the typical corner and prints its figures. `make test` is what CI runs
 (`.ci/run`): it builds everything, runs the tcltest suite, runs
-`signoff run` on every configuration in signoff/ and prints
-signoff/pending.
+`signoff run` on every configuration in signoff/, prints
+signoff/pending and then every failed item that no pending row holds
+("none" when there is none), so that the end of the CI log names what
+failed.
 
 signoff is the project's sign-off. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that
