@@ -341,19 +341,19 @@ min and its planted faults 10.5 min. A run without the faults' 10.5 min
 would have taken 57.9 min, which fits a faults check that ended within
 seconds. signoff copies the whole project for each of the three faults at
 once, 878 MB with the run folders, 603 MB of it the phase-noise bench's
-waveforms. The cause is not established. The sign-off output now ends
+run folders, almost all of that waveforms. The cause is not established. The sign-off output now ends
 with every failed item that no pending row holds, and the phase-noise
 bench and the startup bench's count script delete their waveforms once
-they have printed their figures. The run folders then came to 136 MB
-(CI run of commit 65dc852, which passed).
+they have printed their figures. The build folder then came to 136 MB at
+the end of the CI run of commit 65dc852, which passed.
 
 **The phase-noise runs came within 3 min of their time-out.** In the same
 rerun the three pnoise runs took 54.3 to 57.1 min against the bench's 60
 min (46.3 to 49.6 min in the CI run of commit 80873ec), and the CI took
-68.4 min, over the architecture's 60. Every run after the band search ran 30 ns
-of settling, the script's default, although the amplitude is within 1 % of
-its final value at 10 ns at every corner, as the check before the pushing
-windows shows. The bench now settles for 12 ns before the injections,
+68.4 min, over the architecture's 60. Every run after the band search ran
+30 ns of settling, the script's default, although the amplitude is within
+1 % of its final value at 10 ns at every corner, as the check before the
+pushing windows shows. The bench now settles for 12 ns before the injections,
 which shortens the reference, sequence and check runs by 18 ns each. In
 `signoff sim` runs of 2026-12-24 at each corner (three at once) the bench
 took 38.1, 39.8 and 41.8 min (typical, slow, fast), and the estimates
@@ -361,4 +361,5 @@ moved by 0.02 dB or less: -102.29, -101.77 and -102.64 dBc/Hz. A larger
 time step did not help: with half as many steps a period the reference
 run took the same 4.9 min, which suggests that the error control, not
 the step limit, sets the steps. The CI run of commit 65dc852 took 50.4
-min, with the pnoise runs at 38.0 to 41.0 min.
+min, with the pnoise runs at 38.0 to 41.0 min, and that of commit 0327fa5
+54.8 min, with the pnoise runs at 39.8 to 45.3 min.

@@ -63,15 +63,17 @@ minute, and the unit tests run beside the sign-off. The sacvco
 configuration's benches took 41.1 min, set by the three pnoise runs, and
 its planted faults 8.7 min after them: a planted fault reruns its row at
 each corner once every bench has ended, so the bank fault's three model
-runs follow the longest pnoise run. The run folders come to 136 MB, which
-signoff copies whole for each fault.
+runs follow the longest pnoise run. The build folder came to 136 MB,
+which signoff copies with the project for each fault.
 
 Earlier whole runs: commit 80873ec took 59.1 min (benches 49.7 min,
 faults 8.8 min), and a rerun of commit 695f1b0, whose benches equal those
 of 80873ec, 68.4 min (benches 57.1 min, faults 10.5 min) on the same
 machine. The same benches thus moved by 15 to 17 % between runs, and the
 margin of 9.6 min to 60 minutes takes a pnoise run 23 % slower than in
-this run. What would bring the CI nearer its aim, none of it built: a
+this run. The CI run of commit 0327fa5, whose benches equal those of
+65dc852, took 54.8 min, with the pnoise runs at 39.8 to 45.3 min and a
+margin of 5.2 min. What would bring the CI nearer its aim, none of it built: a
 pnoise bench nearer its 20 CPU-min (fewer search runs, an ISF schedule
 taken from a short reference run, the pushing windows of the smallest
 sources dropped) and a model bench that fits its table runs in less
