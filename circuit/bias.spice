@@ -22,37 +22,24 @@ XRb     vcc     vb      gnd     rppd w=1u l=8.8u b=0
 XQrep   vb      vb      erep    gnd     npn13G2 Nx=1
 XRrs    erep    gnd     gnd     rppd w=1u l=52.8u b=0
 
-* vbn, eight hv diode units at 100 uA each, and vbc, one unit for the
-* core's stepped legs
+* vbn, eight hv diode units' worth at 100 uA each, and vbc, one unit for
+* the core's stepped legs
 * vbc has a line of its own because vbn carries about 2 pF of load gates
 * and settles in some 5 ns at the slow corner, which delayed the core
-* current in the low bands past the first measuring window.
-* The loads hang about 2 pF of gate on vbn. Four units fed from one
-* reference leg still took some 8 ns at the slow corner, so the
-* reference leg is doubled as well.
+* current in the low bands past the first measuring window. The
+* reference leg is doubled, because four units fed from one leg still
+* took some 8 ns to settle at the slow corner.
+* Each group of units is one device of the summed width, which has the
+* area, and so the mismatch, of repeated instances at fewer model
+* evaluations (8 % off a one-band run).
 XQns1   pgate   vbt     ens1    gnd     npn13G2 Nx=1
 XRns1   ens1    gnd     gnd     rppd w=1u l=24.7u b=0
 XQns2   pgate   vbt     ens2    gnd     npn13G2 Nx=1
 XRns2   ens2    gnd     gnd     rppd w=1u l=24.7u b=0
-XMpd1   pgate   pgate   vcc     vcc     sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMpd2   pgate   pgate   vcc     vcc     sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMpm1   vbn     pgate   vcc     vcc     sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMpm2   vbn     pgate   vcc     vcc     sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMpm3   vbn     pgate   vcc     vcc     sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMpm4   vbn     pgate   vcc     vcc     sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMpm5   vbn     pgate   vcc     vcc     sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMpm6   vbn     pgate   vcc     vcc     sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMpm7   vbn     pgate   vcc     vcc     sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMpm8   vbn     pgate   vcc     vcc     sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMpd    pgate   pgate   vcc     vcc     sg13_hv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMpm    vbn     pgate   vcc     vcc     sg13_hv_pmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
 XMpc    vbc     pgate   vcc     vcc     sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMnc    vbc     vbc     gnd     gnd     sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMn1    vbn     vbn     gnd     gnd     sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMn2    vbn     vbn     gnd     gnd     sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMn3    vbn     vbn     gnd     gnd     sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMn4    vbn     vbn     gnd     gnd     sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMn5    vbn     vbn     gnd     gnd     sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMn6    vbn     vbn     gnd     gnd     sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMn7    vbn     vbn     gnd     gnd     sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMn8    vbn     vbn     gnd     gnd     sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMn     vbn     vbn     gnd     gnd     sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
 
 .ends bias
