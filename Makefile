@@ -63,9 +63,14 @@ $(TUNE) &: scripts/probes.tcl $(NETLISTS) benches/tune_dut.spice
 	    "xdut tp tn outp outn vcc vdd 0 iref vtune band3 band2 band1 band0 vbn tune_dut" \
 	    $(NETLISTS) benches/tune_dut.spice
 
-# whole circuit at the typical corner
+# whole circuit at the typical corner alone
+# The startup rows that name other conditions (-20 C at high supplies) are
+# set to the typical corner's here, so that one run is made, and they are
+# printed with the conditions of that run.
+SIM_MINUTES := 6
 sim: all
-	signoff sim signoff/sacvco.toml startup --corner typical
+	@echo "make sim: the whole circuit (startup bench) at the typical corner, one ngspice run of about $(SIM_MINUTES) CPU-min"
+	signoff sim signoff/sacvco.toml startup --corner typical --at vdd=2.5 --at vdd_logic=1.2 --at temp=27
 
 # datasheet plots, from the run folders that `make signoff` leaves, and
 # pictures of the drawn blocks

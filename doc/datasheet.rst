@@ -347,7 +347,7 @@ bias, buffer, prescaler and converter are not drawn.
 Block       Size (um)       Area (um2)  Content
 ==========  ==============  ==========  ==========================================
 vco_core    57.6 x 49.5     2851        Q1, Q2 npn13G2, Cf1, Cf2, base bypass
-cap_bank    49.2 x 194.1    9545        16 unit cells and 2 dummies, drivers, dividers
+cap_bank    49.2 x 194.1    9545        15 unit cells and 2 dummies, drivers, dividers
 varactor    44.4 x 102.3    4546        MOS pair, coupling MIMs, gate bias from vcc
 ==========  ==============  ==========  ==========================================
 
