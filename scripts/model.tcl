@@ -254,7 +254,8 @@ proc model::deck {name code levels root seed} {
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
         ".include $root/circuit/vco_osc.spice" \
-        ".options method=gear reltol=1e-4" \
+        ".include $root/benches/supply_feed.spice" \
+        ".options method=trap reltol=1e-4" \
         "" \
         "* oscillator and its loads" \
         "Xosc    tp tn vcc vdd 0 iref vtune band3 band2 band1 band0 vbn  vco_osc" \
@@ -263,10 +264,10 @@ proc model::deck {name code levels root seed} {
         "" \
         "* supplies, band and vtune" \
         "Vcc     vccs    0       dc {vdd}" \
-        "Rcc     vccs    vcc     0.1" \
+        "Xfcc    vccs    vcc     supply_feed" \
         "Vdd     vdds    0       dc {vdd_logic}" \
-        "Rdd     vdds    vdd     0.1" \
-        "Iref    vcc     iref    dc 100u" \
+        "Xfdd    vdds    vdd     supply_feed" \
+        "Iref    vccs    iref    dc 100u" \
         "Vb3     b3s     0       dc $level3" \
         "Vb2     b2s     0       dc $level2" \
         "Vb1     b1s     0       dc $level1" \
@@ -286,7 +287,7 @@ proc model::deck {name code levels root seed} {
         "set wr_vecnames" \
         "setseed $seed" \
         "save v(tp) v(tn)" \
-        "tran 2p $stop 0 2p" \
+        "tran 1p $stop 0 1p" \
         "wrdata $name.txt v(tp) v(tn)" \
         "quit" \
         ".endc" \
