@@ -69,7 +69,7 @@ module logic_tb;
     // them. The selection only changes while the logic is idle.
     assign div_clk = (corner == 1) ? div_fast : div_typical;
 
-    // fine tune held at mid-range during calibration
+    // fine tune held at the hold level during calibration
     assign vtune = (busy === 1'b1) ? tune_middle[corner] : tune_low[corner];
 
     sacvco_cal dut (
@@ -91,8 +91,8 @@ module logic_tb;
 
     // ------------------------------------------------------------ tables
 
-    // The middle tune point is vdd_logic/2, where the bench holds vtune,
-    // so each band's count follows from its f_mid_hz column.
+    // The middle tune point is the hold level, where the bench holds
+    // vtune, so each band's count follows from its f_mid_hz column.
     task automatic read_table(input int index, input string path);
         reg [8*512-1:0] line;
         string          word;
@@ -118,8 +118,8 @@ module logic_tb;
                 fields = $sscanf(line, "vtune %f %f %f", low, middle, high);
                 if (fields != 3 || tune_seen)
                     $fatal(1, "%0s:%0d: unreadable vtune line", path, line_number);
-                if (middle - (low + high) / 2 > 1e-3 || (low + high) / 2 - middle > 1e-3)
-                    $fatal(1, "%0s:%0d: the middle vtune point is not mid-range", path, line_number);
+                if (!(low < middle && middle < high))
+                    $fatal(1, "%0s:%0d: the vtune points do not rise", path, line_number);
                 tune_low[index]    = low;
                 tune_middle[index] = middle;
                 tune_seen          = 1;

@@ -13,18 +13,36 @@ namespace eval model {
     variable check_bands     {2 7 12}
     variable check_levels    {0.35 0.85}
     variable targets         8
+    variable grid            121
+
+    # vtune during calibration, as a share of vdd_logic
+    # The varactor's C-V step follows its gate bias, which is taken from
+    # vcc, so the middle of a band's span lies near 0.47, 0.55 and 0.65 V
+    # at the slow, typical and fast corners, or 0.43, 0.46 and 0.49 of
+    # vdd_logic (vtune sweeps of bands 0, 7, 8 and 15 in 50 mV steps, trap
+    # at 1 ps, extracted core, bank and varactor, commit d911d6c). A target
+    # at the tie between two bands at the hold level may end in either
+    # band, so the lower band must reach half a band step above its hold
+    # frequency and the upper one half a step below. No fixed voltage keeps
+    # both margins positive at the three corners (at best -14 MHz, at
+    # 0.54 V). 0.45 vdd_logic balances the short sides, above the tie at
+    # slow and below it at fast, at some 28 MHz, three counts. The bench
+    # prints both margins at its corner.
+    variable hold_share      0.45
 
     # transient of one run
-    # Each run starts from the operating point with an 80 fC differential
-    # kick, which settles the tank within 3 ns. Start-up from noise is
-    # judged by the tune bench. The step to mid vtune is held 4.2 ns,
-    # because the varactor's gate bias recovers over some 3 ns after it.
-    # The step up from mid settles within 1.5 ns.
-    variable window_ends     {4.0e-9 8.2e-9 11.0e-9}
+    # Each run starts at its first level from the operating point with an
+    # 80 fC differential kick. The band runs start at the hold level, where
+    # the tuning curve is steepest, because a step into it leaves the
+    # varactor's gate bias recovering for some 3 ns. The step down to 0.1 V
+    # leaves 1 to 1.5 MHz of drift 2 ns later, and the step up to
+    # vdd_logic - 0.1 V settles within 1.5 ns. The kick settles within 3 ns,
+    # band 0 at the slow corner being the slowest.
+    variable window_ends     {3.6e-9 6.4e-9 8.7e-9}
     variable ramp            0.2e-9
     variable margin          0.05e-9
     variable kick            "pwl(0 0 10p 0 20p 8m 30p 0)"
-    variable cycles          20
+    variable cycles          12
 
     # settling of the two halves of a window
     variable amplitude_slack 0.01
@@ -167,6 +185,30 @@ proc model::reachable {table code target} {
     set low [frequency $table $code [lindex $levels 0]]
     set high [frequency $table $code [lindex $levels 2]]
     return [expr {($target - $low) * ($target - $high) <= 0}]
+}
+
+# How far each band of a neighbouring pair reaches past their tie at the
+# hold level, the lower band up to the top of its vtune range and the upper
+# band down to the bottom, as the worst of the pairs: above, its band,
+# below, its band. A target near the tie may end in either band.
+proc model::reach_margins {table} {
+    variable bands
+    set above Inf
+    set below Inf
+    for {set code 0} {$code < $bands - 1} {incr code} {
+        lassign [dict get $table entries $code] - lower_mid lower_high
+        lassign [dict get $table entries [expr {$code + 1}]] upper_low upper_mid
+        set tie [expr {($lower_mid + $upper_mid) / 2.0}]
+        if {$lower_high - $tie < $above} {
+            set above [expr {$lower_high - $tie}]
+            set above_band $code
+        }
+        if {$tie - $upper_low < $below} {
+            set below [expr {$tie - $upper_low}]
+            set below_band [expr {$code + 1}]
+        }
+    }
+    return [list $above $above_band $below $below_band]
 }
 
 # ------------------------------------------------------------------
@@ -425,21 +467,23 @@ proc model::require_numbers {line args} {
 
 # Targets, model points and checks that the testbench printed.
 proc model::parse_testbench {text} {
-    set targets {}
+    set found [dict create target {} grid {}]
     set points [dict create]
     set checks ""
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
-            target {
-                if {![regexp {^target (\d+) (\S+) count (\d+) band (\d+) mid (\S+) reached ([01])\
-                        vtune (\S+) frequency (\S+) time_us (\S+)$} [string trim $line] -> \
-                        index goal count code mid reached level frequency time]} {
+            target - grid {
+                if {![regexp {^(target|grid) (\d+) (\S+) count (\d+) band (\d+) mid (\S+)\
+                        reached ([01]) vtune (\S+) frequency (\S+) time_us (\S+)$} \
+                        [string trim $line] -> kind index goal count code mid reached level \
+                        frequency time]} {
                     error "testbench line '$line' is not understood"
                 }
                 require_numbers $line $goal $mid $level $frequency $time
-                lappend targets [dict create index $index target $goal count $count band $code \
-                    mid $mid reached $reached vtune $level frequency $frequency time_us $time]
+                dict lappend found $kind [dict create index $index target $goal count $count \
+                    band $code mid $mid reached $reached vtune $level frequency $frequency \
+                    time_us $time]
             }
             point {
                 if {[llength $words] != 4} {
@@ -461,21 +505,24 @@ proc model::parse_testbench {text} {
     if {$checks eq ""} {
         error "the testbench ended before its checks"
     }
-    set index 0
-    foreach entry $targets {
-        if {[dict get $entry index] != $index} {
-            error "testbench target $index is missing"
+    dict for {kind entries} $found {
+        set index 0
+        foreach entry $entries {
+            if {[dict get $entry index] != $index} {
+                error "testbench $kind $index is missing"
+            }
+            incr index
         }
-        incr index
     }
-    return [dict create targets $targets points $points checks $checks]
+    return [dict create targets [dict get $found target] grid [dict get $found grid] \
+        points $points checks $checks]
 }
 
-proc model::icarus {testbench sources table logic} {
+proc model::icarus {testbench sources table logic hold grid} {
     set top [file rootname [file tail $testbench]]
     if {[catch {exec iverilog -g2012 -o $top.vvp -s $top \
-            -P$top.TABLE="[file normalize $table]" -P$top.VDD_LOGIC=$logic \
-            $testbench {*}$sources 2>@1} output]} {
+            -P$top.TABLE="[file normalize $table]" -P$top.VDD_LOGIC=$logic -P$top.HOLD=$hold \
+            -P$top.GRID=$grid $testbench {*}$sources 2>@1} output]} {
         error "iverilog failed: $output"
     }
     set status [catch {exec vvp -n $top.vvp 2>@1} output]
@@ -492,6 +539,31 @@ proc model::icarus {testbench sources table logic} {
     return [parse_testbench $output]
 }
 
+# Choices ({target band} pairs), targets out of reach and the longest
+# search of the testbench's targets, each checked against the table.
+proc model::outcome {table entries} {
+    variable agreement
+    set choices {}
+    set unreached 0
+    set slowest 0.0
+    foreach entry $entries {
+        dict with entry {
+            set expected [lindex [dict get $table entries $band] 1]
+            if {abs($mid / $expected - 1) > $agreement} {
+                error [format "the model gives %.6g Hz in band %d at the hold level,\
+                    the table %.6g Hz" $mid $band $expected]
+            }
+            if {$reached != [reachable $table $band $target]} {
+                error "the model and the table disagree whether band $band reaches $target Hz"
+            }
+            lappend choices [list $target $band]
+            incr unreached [expr {!$reached}]
+            set slowest [expr {max($slowest, $time_us)}]
+        }
+    }
+    return [list $choices $unreached $slowest]
+}
+
 # ------------------------------------------------------------------
 # bench
 # ------------------------------------------------------------------
@@ -501,6 +573,8 @@ proc model::main {arguments} {
     variable check_bands
     variable check_levels
     variable targets
+    variable grid
+    variable hold_share
     variable agreement
 
     if {[llength $arguments] < 2} {
@@ -539,12 +613,12 @@ proc model::main {arguments} {
     # ---------------------------------------------------------------
     # block runs
     # ---------------------------------------------------------------
-    set levels [lmap level [list 0.1 [expr {$logic / 2.0}] [expr {$logic - 0.1}]] {
-        format %g $level
-    }]
+    set hold [format %g [format %.3f [expr {$hold_share * $logic}]]]
+    set low 0.1
+    set high [format %g [expr {$logic - 0.1}]]
     set jobs {}
     for {set code 0} {$code < $bands} {incr code} {
-        lappend jobs [list band$code [deck band$code $code $levels $root $seed]]
+        lappend jobs [list band$code [deck band$code $code [list $hold $low $high] $root $seed]]
     }
     foreach code $check_bands {
         lappend jobs [list check$code [deck check$code $code $check_levels $root $seed]]
@@ -554,14 +628,14 @@ proc model::main {arguments} {
 
     set entries [dict create]
     for {set code 0} {$code < $bands} {incr code} {
-        lassign [steps band$code.txt 3] low mid high
-        dict set entries $code [list [lindex $low 0] [lindex $mid 0] [lindex $high 0] \
-            [lindex $mid 1]]
+        lassign [steps band$code.txt 3] at_hold at_low at_high
+        dict set entries $code [list [lindex $at_low 0] [lindex $at_hold 0] [lindex $at_high 0] \
+            [lindex $at_hold 1]]
     }
     set heading [format "corner %s (%s, %g V, %g C, vdd_logic %g V)" $::env(SIGNOFF_CORNER) \
         $::env(SIGNOFF_PROCESS) $::env(SIGNOFF_VDD) $::env(SIGNOFF_TEMP) $logic]
     set channel [open model_table.txt w]
-    puts -nonewline $channel [table_text $heading $levels $entries]
+    puts -nonewline $channel [table_text $heading [list $low $hold $high] $entries]
     close $channel
     set table [read_table model_table.txt]
 
@@ -575,33 +649,21 @@ proc model::main {arguments} {
     # ---------------------------------------------------------------
     # calibration on the model
     # ---------------------------------------------------------------
-    set result [icarus $testbench [lrange $sources 1 end] model_table.txt $logic]
+    set result [icarus $testbench [lrange $sources 1 end] model_table.txt $logic $hold \
+        $grid]
     set icarus_done [clock milliseconds]
     dict for {name count} [dict get $result checks] {
         if {$count != 0} {
             error "the model testbench counted $count $name"
         }
     }
-    if {[llength [dict get $result targets]] != $targets} {
-        error "the model testbench ran [llength [dict get $result targets]] targets, not $targets"
-    }
-    set choices {}
-    set unreached 0
-    set slowest 0.0
-    foreach entry [dict get $result targets] {
-        dict with entry {
-            set expected [lindex [dict get $table entries $band] 1]
-            if {abs($mid / $expected - 1) > $agreement} {
-                error [format "the model gives %.6g Hz in band %d at mid vtune, the table %.6g Hz" \
-                    $mid $band $expected]
-            }
-            if {$reached != [reachable $table $band $target]} {
-                error "the model and the table disagree whether band $band reaches $target Hz"
-            }
-            lappend choices [list $target $band]
-            incr unreached [expr {!$reached}]
-            set slowest [expr {max($slowest, $time_us)}]
+    foreach {kind wanted} [list targets $targets grid $grid] {
+        if {[llength [dict get $result $kind]] != $wanted} {
+            error "the model testbench ran [llength [dict get $result $kind]] $kind targets,\
+                not $wanted"
         }
+        lassign [outcome $table [dict get $result $kind]] choices($kind) unreached($kind) \
+            slowest($kind)
     }
 
     set pairs {}
@@ -632,12 +694,24 @@ proc model::main {arguments} {
             [expr {$f_low / 1e9}] [expr {$f_mid / 1e9}] [expr {$f_high / 1e9}] \
             [expr {$gain / 1e6}] $amplitude]
     }
+    lassign [reach_margins $table] above above_band below below_band
+    puts [format "model: vtune held at %s V; past a tie, band %d reaches %.1f MHz up\
+        and band %d %.1f MHz down (worst pairs)" $hold $above_band [expr {$above / 1e6}] \
+        $below_band [expr {$below / 1e6}]]
     foreach entry [dict get $result targets] {
         dict with entry {
-            puts [format "model: target %d  %.4f GHz  count %d  band %d (%.4f GHz at mid vtune)\
+            puts [format "model: target %d  %.4f GHz  count %d  band %d (%.4f GHz at %s V)\
                 %s at vtune %.3f V  %.2f us" $index [expr {$target / 1e9}] $count $band \
-                [expr {$mid / 1e9}] [expr {$reached ? "reached" : "not reached, railed"}] \
+                [expr {$mid / 1e9}] $hold [expr {$reached ? "reached" : "not reached, railed"}] \
                 $vtune $time_us]
+        }
+    }
+    foreach entry [dict get $result grid] {
+        dict with entry {
+            if {!$reached} {
+                puts [format "model: grid target %.4f GHz  band %d  not reached, railed" \
+                    [expr {$target / 1e9}] $band]
+            }
         }
     }
     puts [join $report \n]
@@ -648,9 +722,11 @@ proc model::main {arguments} {
     foreach entry [dict get $result targets] {
         puts [format "cal_band_target%d = %d" [dict get $entry index] [dict get $entry band]]
     }
-    puts [format "cal_time_us = %.2f" $slowest]
-    puts [format "cal_unreached = %d" $unreached]
-    puts [format "cal_error_steps = %.3f" [cal_error_steps $table $choices]]
+    puts [format "cal_time_us = %.2f" [expr {max($slowest(targets), $slowest(grid))}]]
+    puts [format "cal_unreached = %d" $unreached(targets)]
+    puts [format "cal_error_steps = %.3f" [cal_error_steps $table $choices(targets)]]
+    puts [format "cal_grid_unreached = %d" $unreached(grid)]
+    puts [format "cal_grid_error_steps = %.3f" [cal_error_steps $table $choices(grid)]]
     puts [format "band_error_pct = %.3f" [error_pct $pairs]]
 }
 
