@@ -91,8 +91,8 @@ busy          output     clk_ref   Search in progress
 done          output     clk_ref   Search finished, band holds the result
 ============  =========  ========  ==========================================
 
-vtune must be held at vdd/2 while busy is high, so that the chosen band can
-reach its target with vtune anywhere from 0.1 V to vdd - 0.1 V.
+vtune must be held at 0.45 vdd while busy is high, so that the chosen band
+can reach its target with vtune anywhere from 0.1 V to vdd - 0.1 V.
 
 3 Operating conditions
 ======================

@@ -363,3 +363,35 @@ run took the same 4.9 min, which suggests that the error control, not
 the step limit, sets the steps. The CI run of commit 65dc852 took 50.4
 min, with the pnoise runs at 38.0 to 41.0 min, and that of commit 0327fa5
 54.8 min, with the pnoise runs at 39.8 to 45.3 min.
+
+
+6 Calibration reach
+===================
+
+**A target near a tie could end in a band that cannot reach it.** The
+calibration held vtune at vdd/2 while it counted. The varactor's C-V step
+follows its gate bias, which is taken from vcc, so the middle of each
+band's span lies near 0.47 V at the slow corner, 0.55 V at typical and
+0.65 V at fast (vtune sweeps of bands 0, 7, 8 and 15 in 50 mV steps with
+the model bench's deck, trap at 1 ps, extracted core, bank and varactor,
+commit d911d6c). At the slow corner, band 8 rose 197 MHz from 0.1 V to
+0.54 V and only 77 MHz above it, against half a band step of some 85 MHz,
+so a target just above the tie between two bands could be counted into
+the lower band and lie beyond its range. No fixed hold voltage keeps both
+bands of a pair in reach at the three corners: at the best one, 0.54 V,
+the lower band falls some 10 MHz short at slow and the upper one 14 MHz
+short at fast (from the shape of those sweeps and the bench's tables). vtune is now held at 0.45 vdd during calibration, which follows
+the gate bias because vcc and vdd keep one ratio at the corners, and the
+model bench prints how far each band reaches past the tie. Two project
+rows calibrate 121 targets every 10 MHz from 12.4 to 13.6 GHz on the
+model at each corner.
+
+**Trap at 1 ps made the model bench too slow.** Moved from gear at 2 ps
+to trap at 1 ps with the supply feed, the bench took 4.7 to 5.5 min a
+corner (signoff sim runs on commit d911d6c). A run that steps vtune into
+the steep middle of the tuning curve leaves the varactor's gate bias
+recovering for some 3 ns, and the step down from vdd - 0.1 V to 0.1 V
+left 3 MHz of drift 3 ns later at fast. Each band run now starts at the
+hold level from the operating point, steps down to 0.1 V and then up to
+vdd - 0.1 V, and measures 12 cycles rather than 20, which takes a run
+from 11.05 ns to 8.75 ns.

@@ -26,8 +26,11 @@ namespace eval model {
     # frequency and the upper one half a step below. No fixed voltage keeps
     # both margins positive at the three corners (at best -14 MHz, at
     # 0.54 V). 0.45 vdd_logic balances the short sides, above the tie at
-    # slow and below it at fast, at some 28 MHz, three counts. The bench
-    # prints both margins at its corner.
+    # slow and below it at fast. Its tables (signoff sim runs of commit
+    # 69deeaf) keep 28 and 64 MHz above and below the tie at slow, 54 and
+    # 48 MHz at typical and 88 and 27 MHz at fast, against some 15 MHz by
+    # which the count's resolution can move the tie. The bench prints both
+    # margins at its corner.
     variable hold_share      0.45
 
     # transient of one run

@@ -55,9 +55,9 @@ The macro `sacvco` has the ports below, in SPICE order.
 | outp outn               | output    | CML             | Differential output into 100 ohm            |
 | div_out                 | output    | 1.2 V CMOS      | Prescaler output at f/64                    |
 
-A bank bit at 0 switches its capacitor in. vtune must be held at vdd/2 while
-the calibration runs (busy high), so that the chosen band can reach its
-target with vtune anywhere from 0.1 V to vdd - 0.1 V.
+A bank bit at 0 switches its capacitor in. vtune must be held at 0.45 vdd
+while the calibration runs (busy high), so that the chosen band can reach
+its target with vtune anywhere from 0.1 V to vdd - 0.1 V.
 
 ## 3 Results
 
