@@ -25,13 +25,19 @@ all: $(COSIM) $(LAYOUTS) $(EXTRACTED) $(MERGED) $(PROBES) $(TUNE)
 
 # drawn blocks, GDS from the Magic scripts
 # Magic exits 0 after a script error, so the GDS itself is checked.
+# The kit's PCell library writes each module's preprocessed copy to one
+# fixed name in the temporary folder, so two builds that run PCells at
+# once race on it. Every layout run gets a fresh TMPDIR under this
+# checkout's build folder, removed after the run.
 layout: $(LAYOUTS)
 
 $(BUILD)/layout/%.gds: layout/%.tcl $(wildcard layout/*)
-	mkdir -p $(dir $@)
+	mkdir -p $(dir $@) $(BUILD)/tmp
 	rm -f $@
-	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    $(CURDIR)/layout/$*.tcl < /dev/null > $*.magic.log 2>&1
+	scratch=$$(mktemp -d $(CURDIR)/$(BUILD)/tmp/$*.XXXXXX) && \
+	    (cd $(dir $@) && TMPDIR=$$scratch magic -dnull -noconsole -rcfile $(MAGICRC) \
+	        $(CURDIR)/layout/$*.tcl < /dev/null > $*.magic.log 2>&1); \
+	    rm -rf $$scratch
 	test -s $@ || { tail -n 20 $(dir $@)$*.magic.log; exit 1; }
 
 # extracted netlists, from each block's own configuration
