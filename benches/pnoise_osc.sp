@@ -2,14 +2,17 @@
 * pnoise_osc.sp  oscillator fragment for the phase-noise estimate
 * ------------------------------------------------------------------
 .include $ROOT/circuit/vco_osc.spice
+.include $ROOT/benches/supply_feed.spice
 
 * ------------------------------------------------------------ supplies
 * The dc values set the operating point of the .noise run, and the
-* transient starts from rest on the ramps.
-Vcc     vccs    0       dc {vdd} PWL(0 0 1n {vdd})
-Rcc     vccs    vcc     0.1
-Vdd     vdds    0       dc {vdd_logic} PWL(0 0 1n {vdd_logic})
-Rdd     vdds    vdd     0.1
+* transient starts from rest on the ramps. Each ideal source returns
+* through a node of its own, where the estimator steps it to measure
+* the supply's pushing.
+Vcc     vccs    vccr    dc {vdd} PWL(0 0 1n {vdd})
+Xfeedcc vccs    vcc     supply_feed
+Vdd     vdds    vddr    dc {vdd_logic} PWL(0 0 1n {vdd_logic})
+Xfeeddd vdds    vdd     supply_feed
 Iref    vcc     iref    dc 100u PWL(0 0 1n 100u)
 
 * ------------------------------------------------------------ controls
@@ -42,25 +45,27 @@ XLn     tn      0       cparasitic c=14f
 
 * ------------------------------------------------------------ shared sources
 * Sources common to both halves give nothing in the differential .noise.
-* The estimator measures their pushing in one run, a window each in the
-* order below, and adds their frequency modulation at 1 MHz. Each current
-* moves its node by about 5 mV, or the tail current by 2 %. The bias
-* sources reach the tail through the bias mirror, which settles in about
-* 5 ns, so they get 10 ns windows, and the small shifts go ahead of the
-* large varactor ones, whose settling would mask them. The supplies are
-* ideal here, so only their pushing is given.
+* The estimator steps them one after another and adds their frequency
+* modulation at 1 MHz. Each current moves its node by about 5 mV, or the
+* tail current by 2 %, and each supply is stepped by 5 mV at its ideal
+* source. Each source stays on once stepped, and its window is read over
+* its last 1.5 ns, after its own settling (typical corner, 10 ns windows
+* as the reference). vdd, vbt, vcc and vg settle with time constants of
+* 1 to 2 ns through the bank drivers, the bias mirror and the varactor's
+* gate bias, and go ahead of the large varactor steps, whose slow
+* remainder would swamp the small ones.
+*pushing  vdd    supply   5m    8n   vdd vddr
 *pushing  vb     node     2.5u  5n   xosc.vb
 *pushing  tail   current  35u   5n   xosc.ep xosc.en
-*pushing  vbt    node     0.7u  10n  xosc.vbt
-*pushing  vbc    node     3.4u  10n  xosc.vbc
-*pushing  vcc    supply   50m   10n  vcc
+*pushing  vbt    node     0.7u  6n   xosc.vbt
+*pushing  vbc    node     3.4u  5n   xosc.vbc
+*pushing  vcc    supply   5m    7n   vcc vccr
 *pushing  vtune  node     5u    5n   vtune
-*pushing  vg     node     6u    5n   xosc.xvar.vg
-*pushing  vdd    supply   50m   5n   vdd
+*pushing  vg     node     6u    6n   xosc.xvar.vg
 
 * ------------------------------------------------------------ start-up noise
-* 4.1e-23 A^2/Hz at each collector from the tank's .noise, held for 1 ps,
-* independent on each side. The estimator reseeds every run, so the noise
-* is the same in the runs that it compares.
-Inp     tp      0       dc 0 trrandom(2 1p 0 4.5u 0)
-Inn     tn      0       dc 0 trrandom(2 1p 0 4.5u 0)
+* 4.1e-23 A^2/Hz at each collector from the tank's .noise, independent on
+* each side, drawn every 10 ps for the first 5 ns from the header's seed,
+* so that the noise is the same in the runs that the estimator compares.
+*startnoise  tp  4.1e-23  10p  5n
+*startnoise  tn  4.1e-23  10p  5n

@@ -54,37 +54,78 @@ proc isf::phase_offset {reference disturbed first last period} {
 # sequential injection
 # ------------------------------------------------------------------
 
-# Injection times for count phases, one every spacing cycles, each at
-# phase k/count of the period after the crossing that opens its slot.
-# Returns a list of {crossing_index time}.
-proc isf::schedule {crossings first count spacing period} {
+# Injection times of a sequence planned from one crossing and a period.
+# Injection i opens spacing cycles after injection i - 1 and goes at
+# (slot + offset)/count of the period after its opening crossing. The
+# half-slot offset keeps every injection clear of a crossing, so that a
+# small drift of the plan never moves it into another cycle.
+proc isf::plan {opening period slots count spacing {offset 0.5}} {
+    set times {}
+    set index 0
+    foreach slot $slots {
+        lappend times [expr {$opening + ($index * $spacing
+            + ($slot + $offset) / double($count)) * $period}]
+        incr index
+    }
+    return $times
+}
+
+# Planned injections found in a run's crossings: for each, the index of
+# the crossing that opens its cycle and its phase there in slots. Each
+# injection must open exactly spacing cycles after the one before and lie
+# within half a slot of its planned phase. Returns a list of {index phase}.
+proc isf::locate {times slots crossings count spacing {offset 0.5}} {
     set result {}
-    for {set k 0} {$k < $count} {incr k} {
-        set index [expr {$first + $k * $spacing}]
-        if {$index + $spacing >= [llength $crossings]} {
-            error "reference run is too short for $count injections\
-                $spacing cycles apart"
+    set previous ""
+    foreach time $times slot $slots {
+        set next [crossing_after $crossings $time]
+        if {$next == 0} {
+            error [format "no zero crossing before the injection at %.4g s" $time]
         }
-        lappend result [list $index \
-            [expr {[lindex $crossings $index] + $k * $period / $count}]]
+        set index [expr {$next - 1}]
+        set start [lindex $crossings $index]
+        set phase [expr {$count * ($time - $start) / ([lindex $crossings $next] - $start)}]
+        if {abs($phase - ($slot + $offset)) > 0.5} {
+            error [format "the injection at %.4g s lands at slot %.2f, not %.2f, so the\
+                plan has drifted from the run" $time $phase [expr {$slot + $offset}]]
+        }
+        if {$previous ne "" && $index - $previous != $spacing} {
+            error [format "the injection at %.4g s opens %d cycles after the one before,\
+                not %d" $time [expr {$index - $previous}] $spacing]
+        }
+        lappend result [list $index $phase]
+        set previous $index
     }
     return $result
 }
 
-# The same slots indexed into another run's crossings. Runs that differ
-# in their start-up can number their crossings differently, so each slot
-# is found again by the time of its opening crossing.
-proc isf::relocate {schedule crossings period count} {
+# Samples of one period taken at phases near k + offset (in slots, one
+# sample a slot, in order) moved onto k + offset by periodic linear
+# interpolation between neighbours.
+proc isf::resample {values phases {offset 0.5}} {
+    set count [llength $values]
+    if {[llength $phases] != $count} {
+        error "[llength $values] samples and [llength $phases] phases"
+    }
     set result {}
-    set k 0
-    foreach slot $schedule {
-        set opening [expr {[lindex $slot 1] - $k * $period / $count}]
-        set index [crossing_after $crossings [expr {$opening - $period / 4.0}]]
-        if {abs([lindex $crossings $index] - $opening) > $period / 4.0} {
-            error [format "no zero crossing near %.4g s in the run to be measured" $opening]
+    for {set k 0} {$k < $count} {incr k} {
+        set target [expr {$k + $offset}]
+        set phase [lindex $phases $k]
+        set value [lindex $values $k]
+        if {$phase <= $target} {
+            set j [expr {($k + 1) % $count}]
+            set other_phase [expr {[lindex $phases $j] + ($j < $k ? $count : 0)}]
+        } else {
+            set j [expr {($k - 1 + $count) % $count}]
+            set other_phase [expr {[lindex $phases $j] - ($j > $k ? $count : 0)}]
         }
-        lappend result [list $index [lindex $slot 1]]
-        incr k
+        if {$other_phase == $phase} {
+            lappend result $value
+            continue
+        }
+        set other [lindex $values $j]
+        lappend result [expr {$value + ($other - $value) * ($target - $phase)
+            / ($other_phase - $phase)}]
     }
     return $result
 }

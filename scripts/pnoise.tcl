@@ -10,9 +10,10 @@
 # and SIGNOFF_NETLIST, and the work is done in SIGNOFF_DIR. With -search
 # the fragment sets its band from the parameter code and its fine tune
 # from vtune_level, and the estimate runs at the band and vtune nearest
-# 13 GHz at the corner of the run. Lines '*pushing NAME KIND CURRENT
+# 13 GHz at the corner of the run. Lines '*pushing NAME KIND VALUE
 # WINDOW NODE...' in FRAGMENT name the sources that both halves share,
 # whose pushing and density at 1 MHz add a frequency-modulation term.
+# Lines '*startnoise NODE DENSITY STEP LENGTH' give seeded start-up noise.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here wavefile.tcl]
@@ -28,6 +29,11 @@ namespace eval pnoise {
     variable check_slot  0
     variable search_count 0
     variable push_start  10e-9
+    variable push_read   1.5e-9
+    variable max_step    1e-12
+    variable slot_offset 0.5
+    variable noise_lines ""
+    variable shared_lines ""
 }
 
 # ------------------------------------------------------------------
@@ -168,8 +174,14 @@ proc pnoise::halves {devices supplies} {
 # ------------------------------------------------------------------
 
 # Deck head with the fragment inlined, its $ROOT replaced by the project
-# root so that its includes resolve from the run folder.
+# root so that its includes resolve from the run folder, and the start-up
+# noise and pushing sources after it. The pushing sources are in every
+# deck, switched off by the parameter push, because a supply's return
+# node has no other path to ground. Halving the 1 ps step moves the
+# frequency by under 0.05 % with trap.
 proc pnoise::deck_head {title fragment root} {
+    variable noise_lines
+    variable shared_lines
     set channel [open $fragment r]
     set text [read $channel]
     close $channel
@@ -177,38 +189,48 @@ proc pnoise::deck_head {title fragment root} {
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
         [string map [list {$ROOT} $root] $text] \
-        ".options method=gear reltol=1e-4" \
+        {*}$noise_lines \
+        {*}$shared_lines \
+        ".options method=trap reltol=1e-4" \
         ""] \n]
 }
 
 # Starts ngspice on a deck in the background; returns the channel.
+# Its messages go to a file of their own, because a note written to
+# stderr can land inside a line that the estimator reads from stdout.
 proc pnoise::start {directory name deck} {
     set path [file join $directory $name.sp]
     set channel [open $path w]
     puts $channel $deck
     close $channel
-    return [open "|ngspice -b $name.sp >& $name.log" w]
+    return [open "|ngspice -b $name.sp > $name.log 2> $name.err" w]
 }
 
 proc pnoise::finish {directory name channel} {
     set failed [catch {close $channel} message]
     set log [file join $directory $name.log]
-    set text ""
-    if {[file exists $log]} {
-        set handle [open $log r]
-        set text [read $handle]
-        close $handle
+    set texts {}
+    foreach path [list $log [file join $directory $name.err]] {
+        set text ""
+        if {[file exists $path]} {
+            set handle [open $path r]
+            set text [read $handle]
+            close $handle
+        }
+        lappend texts $text
     }
     if {$failed} {
         error "ngspice run $name failed ($message), see $log"
     }
     foreach pattern {{^\s*Error} {^\s*error:} {[Tt]imestep too small}
             {simulation\(s\) aborted} {failed!} {no such vector}} {
-        if {[regexp -line -- "$pattern.*$" $text line]} {
-            error "ngspice run $name reports '[string trim $line]', see $log"
+        foreach text $texts {
+            if {[regexp -line -- "$pattern.*$" $text line]} {
+                error "ngspice run $name reports '[string trim $line]', see $log"
+            }
         }
     }
-    return $text
+    return [lindex $texts 0]
 }
 
 proc pnoise::run {directory name deck} {
@@ -223,8 +245,8 @@ proc pnoise::figure {text name} {
     return $value
 }
 
-# Triangular current pulses of the given charge, scaled by a parameter
-# so that alterparam can switch them.
+# Triangular current pulses of the given charge (one for all, or one a
+# pulse), scaled by a parameter so that alterparam can switch them.
 #
 # The corners sit on a 0.1 ps grid. A corner that lands a fraction of a
 # femtosecond after a time point stopped ngspice with 'timestep too small'
@@ -232,9 +254,14 @@ proc pnoise::figure {text name} {
 # under 3 % of a phase slot at 13 GHz, and the peak keeps the charge.
 proc pnoise::pulses {times charge width scale {grid 1e-13}} {
     set half [expr {max(1, round($width / 2.0 / $grid)) * $grid}]
-    set peak [expr {$charge / $half}]
+    if {[llength $charge] == 1} {
+        set charge [lrepeat [llength $times] $charge]
+    } elseif {[llength $charge] != [llength $times]} {
+        error "[llength $times] pulses and [llength $charge] charges"
+    }
     set points {0 0}
-    foreach time $times {
+    foreach time $times pulse_charge $charge {
+        set peak [expr {$pulse_charge / $half}]
         set centre [expr {round($time / $grid) * $grid}]
         lappend points [expr {$centre - $half}] 0 $centre "\{$scale*$peak\}" \
             [expr {$centre + $half}] 0
@@ -253,17 +280,78 @@ proc pnoise::seed {} {
     return 1
 }
 
-# Control lines of one transient. Every run restarts the random generator
-# with the header's seed, so that the start-up noise, and with it the
-# phase before the first injection, is the same in every run.
-proc pnoise::transient {name switches seed step stop saves} {
+# Control lines of one transient at the 1 ps maximum step. Every run
+# restarts the random generator with the header's seed, so that any
+# trrandom source of the fragment repeats in every run.
+proc pnoise::transient {name switches seed stop saves} {
+    variable max_step
     set lines {}
     foreach {parameter value} $switches {
         lappend lines "alterparam $parameter=$value"
     }
     lappend lines "setseed $seed" "reset" "save $saves" \
-        "tran $step $stop 0 $step" "wrdata $name.txt $saves" "destroy all"
+        "tran $max_step $stop 0 $max_step" "wrdata $name.txt $saves" "destroy all"
     return [join $lines \n]
+}
+
+# ------------------------------------------------------------------
+# start-up noise
+# ------------------------------------------------------------------
+
+# Start-up noise of the fragment, from its lines
+#   *startnoise NODE DENSITY STEP LENGTH
+# DENSITY is the one-sided current density in A^2/Hz, drawn as seeded
+# samples every STEP until LENGTH, after which the source is zero.
+proc pnoise::start_noise {text} {
+    set sources {}
+    foreach line [split $text \n] {
+        if {![regexp {^\*startnoise\M(.*)$} $line -> rest]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $rest]
+        if {[llength $words] != 4} {
+            error "start-up noise line '$line' needs a node, a density, a step and a length"
+        }
+        lassign $words node density step length
+        set density [spice_number $density]
+        set step [spice_number $step]
+        set length [spice_number $length]
+        if {$density <= 0 || $step <= 0 || $length < 2 * $step} {
+            error "start-up noise line '$line' needs a positive density and a length\
+                of two steps or more"
+        }
+        lappend sources [dict create node $node density $density step $step length $length]
+    }
+    return $sources
+}
+
+# Current sources of the start-up noise, independent at each node. The
+# samples are Gaussian with sigma = sqrt(DENSITY / (2 STEP)), joined by
+# straight lines, which gives the density below about 1/(4 STEP). The
+# noise stops once the oscillation has started, because every sample is
+# a breakpoint (a 1 ps noise step took three times as long a run).
+proc pnoise::noise_sources {sources seed} {
+    expr {srand($seed)}
+    set lines {}
+    set index 0
+    foreach source $sources {
+        dict with source {}
+        set sigma [expr {sqrt($density / (2.0 * $step))}]
+        set points [list "pwl(0 0"]
+        set count [expr {int(floor($length / $step + 1e-9))}]
+        for {set k 1} {$k < $count} {incr k} {
+            set gauss [expr {sqrt(-2.0 * log(rand())) * cos(2.0 * acos(-1.0) * rand())}]
+            lappend points [format "%.6g %.4g" [expr {$k * $step}] [expr {$sigma * $gauss}]]
+        }
+        lappend points [format "%.6g 0)" [expr {$count * $step}]]
+        set body {}
+        for {set k 0} {$k < [llength $points]} {incr k 8} {
+            lappend body "+ [join [lrange $points $k [expr {$k + 7}]] { }]"
+        }
+        lappend lines "Istart$index 0 $node dc 0" {*}$body
+        incr index
+    }
+    return $lines
 }
 
 # Number of ngspice sessions that may run at once: the cores that signoff
@@ -340,12 +428,15 @@ proc pnoise::spice_number {text} {
 }
 
 # Sources shared by both halves, from the fragment's lines
-#   *pushing NAME KIND CURRENT WINDOW NODE...
-# KIND current draws CURRENT from every node and gives the pushing per
-# ampere drawn. KIND node injects CURRENT into its one node and gives the
-# pushing per volt there and the node's noise density. KIND supply is a
-# node whose source is ideal, so it has a pushing and no density.
-# Returns a list of dicts in the order of their windows.
+#   *pushing NAME KIND VALUE WINDOW NODE...
+# KIND current draws VALUE amperes from every node and gives the pushing
+# per ampere drawn. KIND node injects VALUE amperes into its one node and
+# gives the pushing per volt there and the node's noise density. KIND
+# supply names a supply pin and the return node of its ideal source,
+# whose voltage it steps by VALUE through a source of its own at that
+# node, and gives the pushing per volt at the pin and the pin's noise
+# density, which the supply feed's resistance and the circuit's currents
+# in it make. Returns a list of dicts in the order of their windows.
 proc pnoise::shared_sources {text} {
     set sources {}
     set names {}
@@ -366,13 +457,17 @@ proc pnoise::shared_sources {text} {
         if {$kind ni {current node supply}} {
             error "shared source $name is of kind '$kind', not current, node or supply"
         }
-        if {$kind ne "current" && [llength $nodes] != 1} {
-            error "shared source $name of kind $kind names [llength $nodes] nodes, not one"
+        if {$kind eq "node" && [llength $nodes] != 1} {
+            error "shared source $name of kind node names [llength $nodes] nodes, not one"
+        }
+        if {$kind eq "supply" && [llength $nodes] != 2} {
+            error "shared source $name of kind supply names [llength $nodes] nodes,\
+                not a pin and a return node"
         }
         set amperes [spice_number $current]
         set seconds [spice_number $window]
         if {$amperes <= 0 || $seconds <= 0} {
-            error "shared source $name needs a positive current and window"
+            error "shared source $name needs a positive value and window"
         }
         lappend names $name
         lappend sources [dict create name $name kind $kind current $amperes \
@@ -381,32 +476,43 @@ proc pnoise::shared_sources {text} {
     return $sources
 }
 
-# Current sources that switch the shared sources on one after another
-# from start, each for its window, scaled by the parameter push. Corners
-# sit on the grid, as the injection pulses do. Returns the deck lines and
-# the windows as {name on off}.
-proc pnoise::pushing_sources {sources start {rise 50e-12} {grid 1e-13}} {
+# Sources that switch the shared sources on one after another from
+# start, scaled by the parameter push. Each stays on after its window, so
+# that no source's turn-off transient falls into a later window, and each
+# window reads its own increment. Corners sit on the grid, as the
+# injection pulses do. A supply's step rises over supply_rise, to keep
+# from ringing its feed inductance against the decoupling. Returns the
+# deck lines and the windows as {name on off}.
+proc pnoise::pushing_sources {sources start {current_rise 50e-12} {supply_rise 1e-9}
+        {grid 1e-13}} {
     set lines {}
     set windows {}
     set on $start
     foreach source $sources {
         set name [dict get $source name]
         set off [expr {$on + [dict get $source window]}]
+        set rise [expr {[dict get $source kind] eq "supply" ? $supply_rise : $current_rise}]
         set corners {}
-        foreach time [list $on [expr {$on + $rise}] $off [expr {$off + $rise}]] {
+        foreach time [list $on [expr {$on + $rise}] $off] {
             lappend corners [format %.12g [expr {round($time / $grid) * $grid}]]
         }
-        lassign $corners t0 t1 t2 t3
+        lassign $corners t0 t1 t2
         set level "\{push*[format %.6g [dict get $source current]]\}"
-        set shape "pwl(0 0 $t0 0 $t1 $level $t2 $level $t3 0)"
+        set shape "pwl(0 0 $t0 0 $t1 $level)"
         set index 0
-        foreach node [dict get $source nodes] {
-            if {[dict get $source kind] eq "current"} {
-                lappend lines "Ipush_${name}_$index $node 0 $shape"
-            } else {
-                lappend lines "Ipush_${name}_$index 0 $node $shape"
+        switch -- [dict get $source kind] {
+            current {
+                foreach node [dict get $source nodes] {
+                    lappend lines "Ipush_${name}_$index $node 0 $shape"
+                    incr index
+                }
             }
-            incr index
+            node {
+                lappend lines "Ipush_${name}_0 0 [lindex [dict get $source nodes] 0] $shape"
+            }
+            supply {
+                lappend lines "Vpush_${name} [lindex [dict get $source nodes] 1] 0 $shape"
+            }
         }
         lappend windows [list $name $t0 $t2]
         set on $off
@@ -462,7 +568,9 @@ proc pnoise::pushing_figure {name shift error change} {
 # Codes are stepped from start at mid vtune by the measured frequency
 # ratio of one code (first taken as ratio), at most four times. vtune
 # then moves from mid by the slope of a second run, within low and high.
-# Returns a dict of code, vtune, frequency and the runs made.
+# The frequency there is predicted from that slope, because the
+# estimator's reference run measures it at once. Returns a dict of code,
+# vtune, the predicted frequency and the runs made.
 proc pnoise::search {measure start low mid high {target 13e9} {ratio 1.012} {codes 16}} {
     set runs {}
     set code $start
@@ -510,12 +618,7 @@ proc pnoise::search {measure start low mid high {target 13e9} {ratio 1.012} {cod
     }
     set vtune [expr {max($low, min($high, $mid + ($target - $frequency) / $slope))}]
     set vtune [expr {round($vtune * 1000.0) / 1000.0}]
-    if {abs($vtune - $other) < 1e-3} {
-        set frequency $other_frequency
-    } elseif {abs($vtune - $mid) >= 1e-3} {
-        set frequency [{*}$measure $code $vtune]
-        lappend runs [list $code $vtune $frequency]
-    }
+    set frequency [expr {$frequency + $slope * ($vtune - $mid)}]
     return [dict create code $code vtune $vtune frequency $frequency runs $runs]
 }
 
@@ -526,7 +629,7 @@ proc pnoise::measure_frequency {directory fragment root seed code vtune {from 10
     set name search[incr search_count]
     set deck [deck_head "pnoise band search" $fragment $root]
     append deck ".control\nset wr_singlescale\nset wr_vecnames\n" \
-        [transient $name [list code $code vtune_level $vtune] $seed 1e-12 $stop "v(tp) v(tn)"] \
+        [transient $name [list code $code vtune_level $vtune] $seed $stop "v(tp) v(tn)"] \
         "\nquit\n.endc\n.end\n"
     run $directory $name $deck
     lassign [differential_crossings $name.txt] data crossings
@@ -585,7 +688,8 @@ proc pnoise::options {arguments} {
     set text [read $channel]
     close $channel
     return [dict create settle $settle search $search fragment $fragment root [pwd] \
-        directory $::env(SIGNOFF_DIR) sources [shared_sources $text]]
+        directory $::env(SIGNOFF_DIR) sources [shared_sources $text] \
+        start_noise [start_noise $text]]
 }
 
 # Band code and vtune nearest 13 GHz at this corner, which every later
@@ -615,20 +719,21 @@ proc pnoise::band_search {run} {
     return [dict create setting $setting chosen $chosen alters $alters]
 }
 
-# Netlist, node capacitance and an undisturbed reference transient.
+# Netlist, node capacitance and a short undisturbed run, whose period
+# and last crossing plan the injections.
 proc pnoise::reference_run {run} {
-    variable phases
     variable spacing
     variable target
     variable charge_part
-    variable push_start
-    unpack $run settle fragment root directory setting seed alters sources
+    unpack $run settle fragment root directory setting seed alters search chosen
 
-    # The transient covers the settling, the injection slots and a margin,
-    # with a period of 1/13 GHz assumed until the first run measures it.
+    # The run covers the settling and the twenty cycles before the first
+    # injection, at the search's frequency (or 13 GHz) with a margin.
     set guess [expr {1.0 / $target}]
-    set stop [expr {$settle + ($phases + 3) * $spacing * $guess * 1.15}]
-    set step [expr {$guess / 100.0}]
+    if {$search} {
+        set guess [expr {1.0 / [dict get $chosen frequency]}]
+    }
+    set stop [expr {$settle + (2 * $spacing + 4) * $guess * 1.15}]
 
     # The tank is capacitive well above the carrier, so the capacitance at
     # tp is read from an ac run at four times 13 GHz.
@@ -642,7 +747,7 @@ proc pnoise::reference_run {run} {
         "ac lin 1 [expr {4 * $target}] [expr {4 * $target}]\n" \
         "let node_capacitance = -1 / (2 * pi * real(frequency) * imag(v(tp)))\n" \
         "echo node_capacitance = \$&node_capacitance\n" \
-        [transient reference $setting $seed $step $stop "v(tp) v(tn)"] "\n" \
+        [transient reference $setting $seed $stop "v(tp) v(tn)"] "\n" \
         "quit\n" \
         ".endc\n.end\n"
     set log [run $directory reference $deck]
@@ -657,39 +762,18 @@ proc pnoise::reference_run {run} {
     }
     set first [isf::crossing_after $crossings $settle]
     set settled [lrange $crossings $first end]
-    set period [isf::period $settled]
-    set carrier [expr {1.0 / $period}]
-    if {[llength $settled] < ($phases + 2) * $spacing + 1} {
-        error [format "only %d cycles after %.3g s at %.4g GHz, too few for\
-            %d injections" [llength $settled] $settle [expr {$carrier / 1e9}] $phases]
+    if {[llength $settled] < 2 * $spacing + 1} {
+        error [format "only %d cycles after %.3g s in the reference run, too few to plan\
+            the injections" [expr {[llength $settled] - 1}] $settle]
     }
+    set period [isf::period $settled]
 
-    # Amplitude at tp over the ten cycles before the first injection, which
-    # must be within 5 % of the amplitude over the last ten cycles of the run.
+    # amplitude at tp over the ten cycles before the first injection
     set amplitude [amplitude $times $tp \
         [lindex $crossings [expr {$first + $spacing}]] \
         [lindex $crossings [expr {$first + 2 * $spacing}]]]
     if {$amplitude < 0.05} {
         error [format "the oscillator has not started: %.3g V peak at tp" $amplitude]
-    }
-    set final [amplitude $times $tp [lindex $crossings end-$spacing] [lindex $crossings end]]
-    if {abs($amplitude / $final - 1) > 0.05} {
-        error [format "the oscillator has not settled: %.3g V peak at tp before the\
-            injections, %.3g V at the end of the run (give a longer -settle)" \
-            $amplitude $final]
-    }
-
-    # The pushing windows start well before the injections, so the
-    # amplitude there must already be within 1 % of its final value.
-    if {[llength $sources] > 0} {
-        set opening [isf::crossing_after $crossings $push_start]
-        set early [amplitude $times $tp [lindex $crossings $opening] \
-            [lindex $crossings [expr {$opening + $spacing}]]]
-        if {abs($early / $final - 1) > 0.01} {
-            error [format "the oscillator has not settled when the pushing windows start:\
-                %.3g V peak at tp after %.3g s, %.3g V at the end of the run" \
-                $early $push_start $final]
-        }
     }
 
     set capacitance [figure $log node_capacitance]
@@ -698,9 +782,9 @@ proc pnoise::reference_run {run} {
     }
     set q_max [expr {$capacitance * $amplitude}]
     return [dict create devices $devices supplies $supplies kinds [device_kinds $log] \
-        halves [halves $devices $supplies] crossings $crossings first $first \
-        period $period carrier $carrier amplitude $amplitude q_max $q_max \
-        charge [expr {$charge_part * $q_max}] stop $stop step $step]
+        halves [halves $devices $supplies] plan_period $period carrier [expr {1.0 / $period}] \
+        opening [lindex $crossings [expr {$first + 2 * $spacing}]] \
+        amplitude $amplitude q_max $q_max charge [expr {$charge_part * $q_max}]]
 }
 
 # Shares the jobs out among the workers, one ngspice session each, and
@@ -736,32 +820,30 @@ proc pnoise::run_workers {directory fragment root sources_deck jobs} {
     return $logs
 }
 
-# The .noise jobs, the transients with injections at tp and tn, and the
-# pushing run.
+# The .noise jobs, the undisturbed run, the sequence of injections and
+# the pushing run.
 proc pnoise::injection_runs {run} {
     variable phases
     variable spacing
     variable offset
     variable check_slot
     variable push_start
-    unpack $run crossings first period carrier charge devices setting alters seed step \
-        stop sources directory fragment root
+    variable slot_offset
+    unpack $run opening plan_period carrier charge devices setting alters seed \
+        sources directory fragment root
 
-    set schedule [isf::schedule $crossings [expr {$first + 2 * $spacing}] $phases \
-        $spacing $period]
-    set injection_times {}
-    foreach slot $schedule {
-        lappend injection_times [lindex $slot 1]
+    # The 32 phases at tp, then two checks in slots of their own: half the
+    # charge at tp at the check slot's phase, and the full charge at tn
+    # half a period later, where the rotated ISF is the check slot's value.
+    set slots {}
+    for {set k 0} {$k < $phases} {incr k} {
+        lappend slots $k
     }
-    set width [expr {$period / 40.0}]
-    set check_time [lindex $injection_times $check_slot]
-
-    # The check in the other half goes half a period after the check slot's
-    # injection, where the rotated ISF is that slot's own value. Both are
-    # then single injections that no earlier slot disturbs.
-    set other_time [expr {$check_time + $period / 2.0}]
-    set short_stop [expr {[lindex $crossings [expr {[lindex $schedule $check_slot 0] \
-        + 2 * $spacing}]]}]
+    lappend slots $check_slot [expr {($check_slot + $phases / 2) % $phases}]
+    set times [isf::plan $opening $plan_period $slots $phases $spacing $slot_offset]
+    set width [expr {$plan_period / 40.0}]
+    set charges [concat [lrepeat $phases $charge] [list [expr {$charge / 2.0}]]]
+    set stop [expr {[lindex $times end] + ($spacing + 3) * $plan_period}]
 
     # Collector currents of every bipolar device are saved, since the
     # dominant ones are known only after the noise run.
@@ -780,7 +862,7 @@ proc pnoise::injection_runs {run} {
 
     # The undisturbed run is also the pushing run's reference, so it saves
     # the nodes of the shared sources and lasts past their last window.
-    lassign [pushing_sources $sources $push_start] push_lines windows
+    set windows [lindex [pushing_sources $sources $push_start] 1]
     set node_saves ""
     foreach source $sources {
         if {[dict get $source kind] ne "current"} {
@@ -798,18 +880,17 @@ proc pnoise::injection_runs {run} {
 
     # Every run carries all the injection and pushing sources, so that
     # their breakpoints, and with them the time steps, are the same in each.
-    set sources_deck [join [concat [list \
-        ".param full=0 half=0 other=0 push=0" \
-        "Ifull  0 tp [pulses $injection_times $charge $width full]" \
-        "Ihalf  0 tp [pulses [list $check_time] [expr {$charge / 2.0}] $width half]" \
-        "Iother 0 tn [pulses [list $other_time] $charge $width other]" \
-        "Iprobe 0 tp dc 0 ac 1"] $push_lines [list ""]] \n]
+    set sources_deck [join [list \
+        ".param inject=0" \
+        "Iinject_p 0 tp [pulses [lrange $times 0 end-1] $charges $width inject]" \
+        "Iinject_n 0 tn [pulses [lrange $times end end] $charge $width inject]" \
+        "Iprobe 0 tp dc 0 ac 1" ""] \n]
 
-    # Each node source's density at the offset comes from a .noise of its
-    # own, which starts from a clean set of plots.
+    # Each node's and supply pin's density at the offset comes from a
+    # .noise of its own, which starts from a clean set of plots.
     set density_lines {}
     foreach source $sources {
-        if {[dict get $source kind] eq "node"} {
+        if {[dict get $source kind] ne "current"} {
             lappend density_lines "destroy all" \
                 "noise v([lindex [dict get $source nodes] 0]) Iprobe lin 2 $offset\
                     [expr {$offset * 1.001}] 1" \
@@ -830,21 +911,17 @@ proc pnoise::injection_runs {run} {
 
     set jobs [list \
         [list $noise_lines] \
-        [list [transient undisturbed [concat $setting {full 0 half 0 other 0 push 0}] \
-            $seed $step $undisturbed_stop $saves]] \
-        [list [transient sequence [concat $setting {full 1 half 0 other 0 push 0}] \
-            $seed $step $stop "v(tp) v(tn)"]] \
-        [list [transient half [concat $setting {full 0 half 1 other 0 push 0}] \
-            $seed $step $short_stop "v(tp) v(tn)"]]]
+        [list [transient undisturbed [concat $setting {inject 0 push 0}] \
+            $seed $undisturbed_stop $saves]] \
+        [list [transient sequence [concat $setting {inject 1 push 0}] \
+            $seed $stop "v(tp) v(tn)"]]]
     if {[llength $windows] > 0} {
-        lappend jobs [list [transient pushing [concat $setting {full 0 half 0 other 0 push 1}] \
-            $seed $step $push_stop $push_saves]]
+        lappend jobs [list [transient pushing [concat $setting {inject 0 push 1}] \
+            $seed $push_stop $push_saves]]
     }
-    lappend jobs [list [transient other [concat $setting {full 0 half 0 other 1 push 0}] \
-        $seed $step $short_stop "v(tp) v(tn)"]]
 
     set logs [run_workers $directory $fragment $root $sources_deck $jobs]
-    return [dict create logs $logs schedule $schedule shot_devices $shot_devices \
+    return [dict create logs $logs times $times slots $slots shot_devices $shot_devices \
         windows $windows]
 }
 
@@ -873,39 +950,64 @@ proc pnoise::impulse_sensitivity {run} {
     variable phases
     variable spacing
     variable check_slot
-    unpack $run schedule period charge q_max logs
+    variable slot_offset
+    variable push_start
+    unpack $run times slots charge q_max logs amplitude sources
 
-    set run_crossings [dict create]
-    foreach name {undisturbed sequence half other} {
-        lassign [differential_crossings $name.txt] data found
-        dict set run_crossings $name $found
-        if {$name eq "undisturbed"} {
-            set undisturbed_data $data
-        }
+    lassign [differential_crossings undisturbed.txt] undisturbed_data reference
+    lassign [differential_crossings sequence.txt] sequence_data sequence
+    set located [isf::locate $times $slots $reference $phases $spacing $slot_offset]
+    set span [lrange $reference [lindex $located 0 0] [expr {[lindex $located end 0] + $spacing}]]
+    set period [isf::period $span]
+    set carrier [expr {1.0 / $period}]
+    set shifts [isf::sequential_shifts $reference $sequence $located $spacing $period]
+
+    # Each sample is read at the phase where its injection landed and
+    # moved onto the grid of slots, which the plan missed by drift.
+    set found {}
+    set drift 0.0
+    foreach slot [lrange $located 0 [expr {$phases - 1}]] planned [lrange $slots 0 [expr {$phases - 1}]] {
+        set phase [lindex $slot 1]
+        lappend found $phase
+        set drift [expr {max($drift, abs($phase - $planned - $slot_offset))}]
     }
-    set reference [dict get $run_crossings undisturbed]
-    set located [isf::relocate $schedule $reference $period $phases]
-    set shifts [isf::sequential_shifts $reference [dict get $run_crossings sequence] \
-        $located $spacing $period]
-    set gamma_p [isf::from_shifts $shifts $charge $q_max]
+    set measured [isf::from_shifts [lrange $shifts 0 [expr {$phases - 1}]] $charge $q_max]
+    set gamma_p [isf::resample $measured $found $slot_offset]
     set gamma_n [isf::rotate $gamma_p [expr {$phases / 2}]]
     set gamma_rms [expr {sqrt([isf::mean_square $gamma_p])}]
 
-    set check_schedule [list [lindex $located $check_slot]]
-    set half_shift [lindex [isf::sequential_shifts $reference [dict get $run_crossings half] \
-        $check_schedule $spacing $period] 0]
-    set ratio [isf::check_half_charge [lindex $shifts $check_slot] $half_shift]
+    set ratio [isf::check_half_charge [lindex $shifts $check_slot] [lindex $shifts $phases]]
     set other_slot [expr {($check_slot + $phases / 2) % $phases}]
-    set other_gamma [lindex [isf::from_shifts [isf::sequential_shifts $reference \
-        [dict get $run_crossings other] $check_schedule $spacing $period] $charge $q_max] 0]
+    set other_gamma [lindex [isf::from_shifts [lrange $shifts end end] $charge $q_max] 0]
     set other_error [isf::check_other_half $other_gamma [lindex $gamma_n $other_slot] $gamma_rms]
+
+    # The amplitude before the injections must be within 5 % of that over
+    # the undisturbed run's last ten cycles, and within 1 % where the
+    # pushing windows start.
+    set undisturbed_times [wavefile::column $undisturbed_data time]
+    set column [wavefile::column $undisturbed_data tp]
+    set final [amplitude $undisturbed_times $column [lindex $reference end-$spacing] \
+        [lindex $reference end]]
+    if {abs($amplitude / $final - 1) > 0.05} {
+        error [format "the oscillator has not settled: %.3g V peak at tp before the\
+            injections, %.3g V at the end of the run (give a longer -settle)" \
+            $amplitude $final]
+    }
+    if {[llength $sources] > 0} {
+        set opening [isf::crossing_after $reference $push_start]
+        set early [amplitude $undisturbed_times $column [lindex $reference $opening] \
+            [lindex $reference [expr {$opening + $spacing}]]]
+        if {abs($early / $final - 1) > 0.01} {
+            error [format "the oscillator has not settled when the pushing windows start:\
+                %.3g V peak at tp after %.3g s, %.3g V at the end of the run" \
+                $early $push_start $final]
+        }
+    }
 
     # The .noise densities hold only at the oscillator's own bias, where
     # the mean of v(tp) equals its operating point because the coil carries
     # no mean voltage. A supply that is 0 V at the operating point fails here.
-    set undisturbed_times [wavefile::column $undisturbed_data time]
     set start_crossing [lindex $reference [lindex $located 0 0]]
-    set column [wavefile::column $undisturbed_data tp]
     set sum 0.0
     set samples [expr {$spacing * $phases}]
     for {set i 0} {$i < $samples} {incr i} {
@@ -919,8 +1021,9 @@ proc pnoise::impulse_sensitivity {run} {
             has a mean of %.3f V (give the fragment's sources dc values)" $op_tp $mean_tp]
     }
     return [dict create gamma_p $gamma_p gamma_n $gamma_n gamma_rms $gamma_rms \
-        ratio $ratio other_error $other_error undisturbed_data $undisturbed_data \
-        undisturbed_crossings $reference start_crossing $start_crossing]
+        ratio $ratio other_error $other_error drift $drift \
+        undisturbed_data $undisturbed_data undisturbed_crossings $reference \
+        start_crossing $start_crossing period $period carrier $carrier]
 }
 
 # Each device's density weighted by its noise-modulating function, and
@@ -928,13 +1031,14 @@ proc pnoise::impulse_sensitivity {run} {
 proc pnoise::weighting {run} {
     variable phases
     variable spacing
+    variable slot_offset
     variable offset
     variable target
     unpack $run all_devices densities dominant shot_devices logs undisturbed_data \
         start_crossing period halves kinds gamma_p gamma_n q_max carrier
 
     # Shot noise of a bipolar device follows its collector current, which
-    # is sampled at each injection phase and averaged over ten cycles.
+    # is sampled at the ISF's phases and averaged over ten cycles.
     set undisturbed_times [wavefile::column $undisturbed_data time]
     set weighted {}
     set weighting [dict create]
@@ -951,7 +1055,7 @@ proc pnoise::weighting {run} {
             for {set k 0} {$k < $phases} {incr k} {
                 set sum 0.0
                 for {set cycle 0} {$cycle < $spacing} {incr cycle} {
-                    set time [expr {$start_crossing + ($cycle + double($k) / $phases) * $period}]
+                    set time [expr {$start_crossing + ($cycle + ($k + $slot_offset) / $phases) * $period}]
                     set sum [expr {$sum + [wavefile::value_at $undisturbed_times $column $time]}]
                 }
                 lappend samples [expr {$sum / $spacing}]
@@ -982,10 +1086,12 @@ proc pnoise::weighting {run} {
 }
 
 # Frequency-modulation term of the sources shared by both halves. Each
-# window of the pushing run is read over its second half against the
-# undisturbed run, and each node source's density comes from its .noise.
+# window of the pushing run is read over its last push_read (at most its
+# second half) against the undisturbed run, and each node source's
+# density comes from its .noise.
 proc pnoise::low_frequency {run} {
     variable offset
+    variable push_read
     unpack $run sources windows undisturbed_data period logs
     set reference [dict get $run undisturbed_crossings]
     if {[llength $sources] == 0} {
@@ -996,34 +1102,52 @@ proc pnoise::low_frequency {run} {
     set push_times [wavefile::column $pushing_data time]
     set shared {}
     set levels {}
+    set previous ""
     foreach source $sources window $windows {
         lassign $window name on off
-        set first [isf::crossing_after $reference [expr {($on + $off) / 2.0}]]
+        set first [isf::crossing_after $reference \
+            [expr {max(($on + $off) / 2.0, $off - $push_read)}]]
         set last [expr {[isf::crossing_after $reference $off] - 1}]
-        lassign [isf::frequency_shift $reference $pushed $first $last $period] shift error
+        lassign [isf::frequency_shift $reference $pushed $first $last $period] \
+            window_shift window_error
+        set shift $window_shift
+        set error $window_error
 
-        # The pushing run's sources draw or inject exactly their current.
-        # A node's change is its mean over whole cycles against the
-        # undisturbed run.
+        # Each window's increment is taken against the window before, whose
+        # source is still on. The pushing run's sources draw or inject
+        # exactly their current. A node's or a supply pin's change is its
+        # mean over whole cycles against the undisturbed run, less that
+        # over the window before.
+        if {$previous ne ""} {
+            lassign $previous previous_first previous_last previous_shift previous_error
+            set shift [expr {$shift - $previous_shift}]
+            set error [expr {hypot($error, $previous_error)}]
+        }
         set kind [dict get $source kind]
         if {$kind eq "current"} {
             set change [expr {[dict get $source current] * [llength [dict get $source nodes]]}]
         } else {
             set node [lindex [dict get $source nodes] 0]
-            set from [lindex $reference $first]
-            set to [lindex $reference $last]
-            set change [expr {[mean_between $push_times [wavefile::column $pushing_data $node] \
-                $from $to] - [mean_between $base_times \
-                [wavefile::column $undisturbed_data $node] $from $to]}]
+            set base_column [wavefile::column $undisturbed_data $node]
+            set push_column [wavefile::column $pushing_data $node]
+            set change 0.0
+            foreach {from to sign} [concat [list $first $last 1] \
+                    [expr {$previous eq "" ? {} : [list $previous_first $previous_last -1]}]] {
+                set from [lindex $reference $from]
+                set to [lindex $reference $to]
+                set change [expr {$change + $sign * ([mean_between $push_times $push_column \
+                    $from $to] - [mean_between $base_times $base_column $from $to])}]
+            }
             if {abs($change) < 1e-4} {
                 error [format "shared source %s moves node %s by %.3g V, too little for\
                     a pushing" $name $node $change]
             }
         }
+        set previous [list $first $last $window_shift $window_error]
         set entry [dict create name $name kind $kind change $change shift $shift \
             error $error cycles [expr {$last - $first + 1}] \
             sensitivity [pushing_figure $name $shift $error $change]]
-        if {$kind eq "node"} {
+        if {$kind ne "current"} {
             set root_density [figure $logs lf_density_$name]
             set density [expr {$root_density * $root_density}]
             set level [isf::frequency_modulation [dict get $entry sensitivity] $density $offset]
@@ -1043,8 +1167,10 @@ proc pnoise::low_frequency {run} {
 # low-frequency part summed into the estimate.
 proc pnoise::report {run} {
     variable fraction
+    variable phases
+    variable slot_offset
     unpack $run search chosen carrier amplitude q_max charge gamma_rms ratio \
-        other_error gamma_p dominant device_report largest rppd level normalised \
+        other_error drift gamma_p dominant device_report largest rppd level normalised \
         shared low_frequency
 
     set total $normalised
@@ -1056,7 +1182,7 @@ proc pnoise::report {run} {
         not a periodic noise analysis"
     if {$search} {
         puts [format "estimate: band code %d, vtune %.3f V, nearest 13 GHz at this corner\
-            (%.4f GHz in the search, %d search runs)" [dict get $chosen code] \
+            (%.4f GHz predicted by the search, %d search runs)" [dict get $chosen code] \
             [dict get $chosen vtune] [expr {[dict get $chosen frequency] / 1e9}] \
             [llength [dict get $chosen runs]]]
         foreach search_run [dict get $chosen runs] {
@@ -1067,9 +1193,11 @@ proc pnoise::report {run} {
     }
     puts [format "estimate: carrier %.4f GHz, amplitude %.3f V, q_max %.3g C, charge %.3g C" \
         [expr {$carrier / 1e9}] $amplitude $q_max $charge]
-    puts [format "estimate: ISF rms %.3f, half-charge ratio %.3f, tn check %.1f %% of rms" \
-        $gamma_rms $ratio [expr {100 * $other_error}]]
-    puts "estimate: ISF at tp [join [lmap value $gamma_p {format %.3f $value}] { }]"
+    puts [format "estimate: ISF rms %.3f, half-charge ratio %.3f, tn check %.1f %% of rms,\
+        injections within %.2f slot of their plan" $gamma_rms $ratio [expr {100 * $other_error}] \
+        $drift]
+    puts "estimate: ISF at tp, phases (k + [format %.2g $slot_offset])/$phases,\
+        [join [lmap value $gamma_p {format %.3f $value}] { }]"
     puts "estimate: devices carrying [expr {round(100 * $fraction)}] % of the .noise output:\
         [join $dominant {, }]"
     puts [join $device_report \n]
@@ -1099,12 +1227,13 @@ proc pnoise::report {run} {
                 $name $kind $quantity [expr {$shift / 1e6}] [expr {$error / 1e6}] \
                 $cycles $pushing]
             switch -- $kind {
-                node {
-                    append line [format "  %6.2f nV/rtHz  %7.2f dBc/Hz" \
+                node - supply {
+                    append line [format "  %6.3f nV/rtHz  %7.2f dBc/Hz" \
                         [expr {sqrt([dict get $entry density]) * 1e9}] [dict get $entry dbc]]
-                }
-                supply {
-                    append line "  ideal supply in this bench, pushing only"
+                    if {$kind eq "supply"} {
+                        append line "  (feed and circuit noise at the pin, the source\
+                            itself is noiseless)"
+                    }
                 }
                 current {
                     append line "  pushing only, its reference is a node source"
@@ -1138,8 +1267,7 @@ proc pnoise::report {run} {
 # folder, which signoff copies whole for each fault. A failed run keeps
 # its waveforms.
 proc pnoise::drop_waveforms {} {
-    foreach pattern {search*.txt reference.txt undisturbed.txt sequence.txt half.txt
-            pushing.txt other.txt} {
+    foreach pattern {search*.txt reference.txt undisturbed.txt sequence.txt pushing.txt} {
         foreach path [glob -nocomplain -type f $pattern] {
             file delete $path
         }
@@ -1151,6 +1279,9 @@ proc pnoise::main {arguments} {
     file mkdir [dict get $run directory]
     cd [dict get $run directory]
     dict set run seed [seed]
+    set pnoise::noise_lines [noise_sources [dict get $run start_noise] [dict get $run seed]]
+    set pnoise::shared_lines [concat [list ".param push=0"] \
+        [lindex [pushing_sources [dict get $run sources] $pnoise::push_start] 0]]
     foreach step {band_search reference_run injection_runs densities impulse_sensitivity
             weighting low_frequency} {
         set run [dict merge $run [$step $run]]

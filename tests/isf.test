@@ -50,18 +50,30 @@ proc synthetic_crossings {cycles injections {isf known_isf}} {
     return [wavefile::crossings $times $values 0.0 rise]
 }
 
-# The estimator's sequence: 32 phases, ten cycles apart, from cycle 20.
-proc sequence_isf {part {scale 1.0}} {
+proc slots {count} {
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend result $k
+    }
+    return $result
+}
+
+# The estimator's sequence: 32 phases half a slot off the grid, ten cycles
+# apart, from cycle 20, planned with a period that may be off by error.
+proc sequence_isf {part {scale 1.0} {error 0.0}} {
     global period
     set reference [synthetic_crossings 360 {}]
-    set schedule [isf::schedule $reference 20 32 10 $period]
+    set times [isf::plan [lindex $reference 20] [expr {$period * (1 + $error)}] \
+        [slots 32] 32 10]
     set injections {}
-    foreach slot $schedule {
-        lappend injections [lindex $slot 1] [expr {$part * $scale}]
+    foreach time $times {
+        lappend injections $time [expr {$part * $scale}]
     }
     set disturbed [synthetic_crossings 360 $injections]
-    set shifts [isf::sequential_shifts $reference $disturbed $schedule 10 $period]
-    return [isf::from_shifts $shifts $part 1.0]
+    set located [isf::locate $times [slots 32] $reference 32 10]
+    set shifts [isf::sequential_shifts $reference $disturbed $located 10 $period]
+    return [isf::resample [isf::from_shifts $shifts $part 1.0] \
+        [lmap slot $located {lindex $slot 1}]]
 }
 
 proc worst_error {gamma} {
@@ -69,7 +81,7 @@ proc worst_error {gamma} {
     set worst 0.0
     set k 0
     foreach value $gamma {
-        set expected [known_isf [expr {2 * $pi * $k / 32}]]
+        set expected [known_isf [expr {2 * $pi * ($k + 0.5) / 32}]]
         set worst [expr {max($worst, abs($value - $expected))}]
         incr k
     }
@@ -108,31 +120,76 @@ test isf-1.5 {a disturbed run a quarter period off fails} -body {
     isf::phase_offset $reference $shifted 10 20 $period
 } -returnCodes error -match glob -result {disturbed run is 0.3 periods off*}
 
-test isf-1.6 {slots are found again in a run with an extra start-up crossing} -body {
+test isf-1.6 {injections are found again in a run with an extra start-up crossing} -body {
     set reference [synthetic_crossings 80 {}]
-    set schedule [isf::schedule $reference 20 4 10 $period]
-    set other [concat [list -1e-9] $reference]
-    set located [isf::relocate $schedule $other $period 4]
-    list [lsort -unique [lmap slot $schedule other $located {
-        expr {[lindex $slot 1] == [lindex $other 1]}}]] \
-        [expr {[lindex $located 2 0] - [lindex $schedule 2 0]}]
+    set times [isf::plan [lindex $reference 20] $period {0 1 2 3} 32 10]
+    set plain [isf::locate $times {0 1 2 3} $reference 32 10]
+    set other [isf::locate $times {0 1 2 3} [concat [list -1e-9] $reference] 32 10]
+    list [lmap slot $plain {lindex $slot 0}] [lmap slot $other {lindex $slot 0}] \
+        [lmap slot $other {format %.3f [lindex $slot 1]}]
+} -result {{20 30 40 50} {21 31 41 51} {0.500 1.500 2.500 3.500}}
+
+test isf-1.7 {a run that ends before the last injection fails} -body {
+    set reference [synthetic_crossings 100 {}]
+    isf::locate [isf::plan [lindex $reference 20] $period [slots 32] 32 10] [slots 32] \
+        $reference 32 10
+} -returnCodes error -match glob -result {no zero crossing after*}
+
+# A plan 2e-5 short drifts by 0.2 slot over the sequence, and one 1e-4
+# short by a whole slot.
+test isf-1.8 {a small drift of the plan still gives the known ISF} -body {
+    list [expr {[worst_error [sequence_isf 0.02 1.0 -2e-5]] < 0.05 * $known_rms}] \
+        [expr {[worst_error [sequence_isf 0.02 1.0 2e-5]] < 0.05 * $known_rms}]
 } -result {1 1}
 
-test isf-1.7 {a reference run too short for the sequence fails} -body {
-    isf::schedule [synthetic_crossings 100 {}] 20 32 10 $period
-} -returnCodes error -match glob -result {reference run is too short*}
+test isf-1.9 {a plan that drifts past half a slot fails} -body {
+    sequence_isf 0.02 1.0 -1e-4
+} -returnCodes error -match glob -result {the injection at * lands at slot *, so the plan has drifted from the run}
+
+test isf-1.10 {an injection that opens a cycle late fails} -body {
+    set reference [synthetic_crossings 80 {}]
+    set times [isf::plan [lindex $reference 20] $period {0 1} 32 10]
+    lset times 1 [expr {[lindex $times 1] + $period}]
+    isf::locate $times {0 1} $reference 32 10
+} -returnCodes error -match glob -result {the injection at * opens 11 cycles after the one before, not 10}
+
+# Samples of a sine up to 0.4 slot off the grid, both ways and across the
+# wrap, land within 0.015 of the sine's grid values, where the raw samples
+# are up to 0.08 off.
+test isf-1.11 {resampling moves samples onto the grid in either direction} -body {
+    set phases {}
+    set values {}
+    set exact {}
+    for {set k 0} {$k < 32} {incr k} {
+        set phase [expr {$k + 0.5 + 0.4 * sin(2.7 * $k + 1.0)}]
+        lappend phases $phase
+        lappend values [expr {sin(2 * $pi * $phase / 32)}]
+        lappend exact [expr {sin(2 * $pi * ($k + 0.5) / 32)}]
+    }
+    set worst 0.0
+    set raw 0.0
+    foreach value [isf::resample $values $phases] sample $values expected $exact {
+        set worst [expr {max($worst, abs($value - $expected))}]
+        set raw [expr {max($raw, abs($sample - $expected))}]
+    }
+    list [expr {$worst < 0.015}] [expr {$raw > 0.05}]
+} -result {1 1}
+
+test isf-1.12 {resampling of unequal lists fails} -body {
+    isf::resample {1 2 3} {0.5 1.5}
+} -returnCodes error -result {3 samples and 2 phases}
 
 # ----------------------------------------------------------------------
 # half charge and the other half
 # ----------------------------------------------------------------------
 test isf-2.1 {halving the charge halves the shift} -body {
     set reference [synthetic_crossings 60 {}]
-    set schedule [lrange [isf::schedule $reference 20 32 1 $period] 3 3]
-    set time [lindex $schedule 0 1]
+    set times [isf::plan [lindex $reference 20] $period {3} 32 10]
+    set located [isf::locate $times {3} $reference 32 10]
     set full [lindex [isf::sequential_shifts $reference \
-        [synthetic_crossings 60 [list $time 0.02]] $schedule 10 $period] 0]
+        [synthetic_crossings 60 [list [lindex $times 0] 0.02]] $located 10 $period] 0]
     set half [lindex [isf::sequential_shifts $reference \
-        [synthetic_crossings 60 [list $time 0.01]] $schedule 10 $period] 0]
+        [synthetic_crossings 60 [list [lindex $times 0] 0.01]] $located 10 $period] 0]
     format %.3f [isf::check_half_charge $full $half]
 } -result 0.500
 
@@ -150,8 +207,8 @@ test isf-2.4 {a half-charge shift of the wrong sign fails} -body {
 
 test isf-2.5 {the other half is the first rotated by half a period} -body {
     set gamma_n [isf::rotate $measured 16]
-    list [expr {abs([lindex $gamma_n 0] - [known_isf $pi]) < 0.05 * $known_rms}] \
-        [expr {abs([lindex $gamma_n 20] - [known_isf [expr {2 * $pi * 36 / 32}]]) < 0.05 * $known_rms}]
+    list [expr {abs([lindex $gamma_n 0] - [known_isf [expr {2 * $pi * 16.5 / 32}]]) < 0.05 * $known_rms}] \
+        [expr {abs([lindex $gamma_n 20] - [known_isf [expr {2 * $pi * 36.5 / 32}]]) < 0.05 * $known_rms}]
 } -result {1 1}
 
 test isf-2.6 {rotation moves samples forward, in both directions} -body {

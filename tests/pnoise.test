@@ -104,7 +104,7 @@ test pnoise-3.2 {the noise seed is the header's} -body {
 test pnoise-3.3 {the transient waveforms go, the decks, logs and noise file stay} -setup {
     set folder [makeDirectory drop]
     foreach name {search1.txt search12.txt reference.txt undisturbed.txt sequence.txt
-            half.txt pushing.txt other.txt noise.raw worker0.sp worker0.log notes.txt} {
+            pushing.txt noise.raw worker0.sp worker0.log notes.txt} {
         close [open [file join $folder $name] w]
     }
     set before [pwd]
@@ -156,7 +156,9 @@ test pnoise-4.4 {an ideal LC oscillator gives Leeson's phase noise} -body {
 } -result {1 1}
 
 # The tank's frequency at each code and vtune follows from its parameters,
-# so the code and vtune nearest 13 GHz are known.
+# so the code and vtune nearest 13 GHz are known. The tank's large swing
+# lowers its frequency by about 0.15 % against that form, which moves
+# vtune by some 0.06 V, so the carrier is held to 13 GHz more tightly.
 test pnoise-4.6 {the search runs the estimate at the band and vtune nearest 13 GHz} -body {
     set run [makeDirectory pnoise_search]
     set header [makeFile "* typical\n.option seed=1\n.temp 27\n.param vdd=2.5\n" header.spice]
@@ -169,7 +171,7 @@ test pnoise-4.6 {the search runs the estimate at the band and vtune nearest 13 G
     regexp -line {^carrier_ghz = (\S+)} $output -> carrier
     set c13 [expr {1.0 / ((2 * acos(-1.0) * 13e9) ** 2 * 0.45e-9)}]
     set expected [expr {0.6 + (1 - $c13 / (0.36e-12 * pow(0.976, 3))) / 0.05}]
-    list $code [expr {abs($carrier - 13.0) < 0.03}] [expr {abs($vtune - $expected) < 0.05}] \
+    list $code [expr {abs($carrier - 13.0) < 0.005}] [expr {abs($vtune - $expected) < 0.1}] \
         [regexp -line {^pn_1mhz_dbc = } $output]
 } -result {7 1 1 1}
 
@@ -189,6 +191,26 @@ test pnoise-4.8 {a tuned oscillator gives its pushing and its FM term} -body {
     list [expr {abs($pushing * 1e6 / $gain - 1) < 0.02}] [expr {abs($low - $expected) < 0.3}] \
         [expr {abs($total - 10 * log10(10 ** ($low / 10) + 10 ** ($isf_part / 10))) < 0.02}]
 } -result {1 1 1}
+
+# Two windows in turn: the node ctl (f/40 per volt, fed through 1 kohm)
+# and the supply pin vcc (f/80 per volt, fed through 10 ohm). The second
+# window must read the supply's own pushing, not the sum of both, the
+# pin's density is 4kT x 10 ohm (0.407 nV/rtHz), and the levels are
+# K^2 4kTR / (2 (1 MHz)^2) each.
+test pnoise-4.9 {a node and a supply stepped in turn give their own pushing and levels} -body {
+    set output [run_pnoise [file join $cases supplied_oscillator.sp]]
+    regexp -line {^carrier_ghz = (\S+)} $output -> carrier
+    regexp -line {^pushing_ctl_mhz_per_v = (\S+)} $output -> ctl
+    regexp -line {^pushing_vcc_mhz_per_v = (\S+)} $output -> vcc
+    regexp -line {^pn_low_frequency_dbc = (\S+)} $output -> low
+    set kt [expr {1.380649e-23 * 300.15}]
+    set gain [expr {$carrier * 1e9 / 40.0}]
+    regexp -line {^estimate:   vcc .* ([0-9.]+) nV/rtHz .*feed and circuit noise at the pin} \
+        $output -> pin
+    set expected [expr {10 * log10(($gain ** 2 * 1e3 + ($gain / 2) ** 2 * 10) * 4 * $kt / 2e12)}]
+    list [expr {abs($ctl * 1e6 / $gain - 1) < 0.03}] [expr {abs($vcc * 2e6 / $gain - 1) < 0.03}] \
+        [expr {abs($pin / (sqrt(4 * $kt * 10) * 1e9) - 1) < 0.02}] [expr {abs($low - $expected) < 0.3}]
+} -result {1 1 1 1}
 
 test pnoise-4.7 {the search needs the logic supply} -body {
     run_pnoise -search [file join $cases banded_oscillator.sp]
@@ -221,7 +243,7 @@ test pnoise-5.1 {the search finds the nearest code and the vtune of 13 GHz} -bod
 test pnoise-5.2 {codes are stepped by the measured ratio, from a far start} -body {
     set found [pnoise::search {synthetic 10e9 1.02 0.025} 0 0.1 0.6 1.1]
     list [dict get $found code] [lmap run [dict get $found runs] {lindex $run 0}]
-} -result {13 {0 15 13 13 13}}
+} -result {13 {0 15 13 13}}
 
 test pnoise-5.3 {a target above the top band ends at code 15 and the highest vtune} -body {
     set found [pnoise::search {synthetic 9e9 1.012 0.025} 8 0.1 0.6 1.1]
@@ -278,7 +300,7 @@ set fragment {
 Vcc vccs 0 dc 2.5
 *pushing  tail   current  35u  5n   xosc.ep xosc.en
 *pushing  vtune  node     5u   5n   vtune
-*pushing  vcc    supply   50m  10n  vcc
+*pushing  vcc    supply   5m   10n  vcc vccr
 * pushing is not declared by a plain comment
 }
 
@@ -288,22 +310,23 @@ test pnoise-7.1 {shared sources are read from the fragment in order} -body {
             [format %.3g [dict get $source current]] [format %.3g [dict get $source window]] \
             [dict get $source nodes]
     }
-} -result {{tail current 3.5e-05 5e-09 {xosc.ep xosc.en}} {vtune node 5e-06 5e-09 vtune} {vcc supply 0.05 1e-08 vcc}}
+} -result {{tail current 3.5e-05 5e-09 {xosc.ep xosc.en}} {vtune node 5e-06 5e-09 vtune} {vcc supply 0.005 1e-08 {vcc vccr}}}
 
-test pnoise-7.2 {an unknown kind, a node kind on two nodes or a short line fail} -body {
+test pnoise-7.2 {an unknown kind, a node kind on two nodes, a supply without its return or a short line fail} -body {
     list [catch {pnoise::shared_sources "*pushing vb bias 1u 5n xosc.vb"} first] $first \
         [catch {pnoise::shared_sources "*pushing vb node 1u 5n xosc.vb xosc.vbt"} second] $second \
-        [catch {pnoise::shared_sources "*pushing vb node 1u 5n"} third] $third
-} -result {1 {shared source vb is of kind 'bias', not current, node or supply} 1 {shared source vb of kind node names 2 nodes, not one} 1 {shared source line '*pushing vb node 1u 5n' needs a name, a kind, a current, a window and a node}}
+        [catch {pnoise::shared_sources "*pushing vcc supply 5m 5n vcc"} third] $third \
+        [catch {pnoise::shared_sources "*pushing vb node 1u 5n"} fourth] $fourth
+} -result {1 {shared source vb is of kind 'bias', not current, node or supply} 1 {shared source vb of kind node names 2 nodes, not one} 1 {shared source vcc of kind supply names 1 nodes, not a pin and a return node} 1 {shared source line '*pushing vb node 1u 5n' needs a name, a kind, a current, a window and a node}}
 
 test pnoise-7.3 {numbers take SPICE suffixes} -body {
     lmap text {35u 50m 5n 1meg 2.5 1e-3} {format %.3g [pnoise::spice_number $text]}
 } -result {3.5e-05 0.05 5e-09 1e+06 2.5 0.001}
 
-test pnoise-7.4 {windows follow one another, and a current kind draws from its nodes} -body {
+test pnoise-7.4 {windows follow one another, each source stays on, and a current kind draws from its nodes} -body {
     lassign [pnoise::pushing_sources [pnoise::shared_sources $fragment] 10e-9] lines windows
-    list $windows [lindex $lines 0] [lindex $lines 2]
-} -result {{{tail 1e-08 1.5e-08} {vtune 1.5e-08 2e-08} {vcc 2e-08 3e-08}} {Ipush_tail_0 xosc.ep 0 pwl(0 0 1e-08 0 1.005e-08 {push*3.5e-05} 1.5e-08 {push*3.5e-05} 1.505e-08 0)} {Ipush_vtune_0 0 vtune pwl(0 0 1.5e-08 0 1.505e-08 {push*5e-06} 2e-08 {push*5e-06} 2.005e-08 0)}}
+    list $windows {*}$lines
+} -result {{{tail 1e-08 1.5e-08} {vtune 1.5e-08 2e-08} {vcc 2e-08 3e-08}} {Ipush_tail_0 xosc.ep 0 pwl(0 0 1e-08 0 1.005e-08 {push*3.5e-05})} {Ipush_tail_1 xosc.en 0 pwl(0 0 1e-08 0 1.005e-08 {push*3.5e-05})} {Ipush_vtune_0 0 vtune pwl(0 0 1.5e-08 0 1.505e-08 {push*5e-06})} {Vpush_vcc vccr 0 pwl(0 0 2e-08 0 2.1e-08 {push*0.005})}}
 
 test pnoise-7.5 {a mean is taken between any two times} -body {
     set times {0 1 2 3 4}
@@ -315,5 +338,60 @@ test pnoise-7.6 {a shift within ten times its resolution fails} -body {
     list [format %.4g [pnoise::pushing_figure vcc 40e3 300 5e-3]] \
         [catch {pnoise::pushing_figure vcc 2e3 300 5e-3} message] $message
 } -result {8e+06 1 {shared source vcc shifts the frequency by 2e+03 Hz, within ten times the resolution of 300 Hz (give it a larger current)}}
+
+# ----------------------------------------------------------------------
+# start-up noise
+# ----------------------------------------------------------------------
+# samples of the first source's pwl, past the point at time zero
+proc noise_samples {lines} {
+    set text [join [lmap line $lines {string trimleft $line "+ "}] " "]
+    set first [lindex [regexp -inline {pwl\(([^)]*)\)} $text] 1]
+    set values {}
+    foreach {time value} [lrange [regexp -all -inline {\S+} $first] 2 end] {
+        lappend values $value
+    }
+    return [lrange $values 0 end-1]
+}
+
+test pnoise-8.1 {start-up noise is read from the fragment} -body {
+    lmap source [pnoise::start_noise "*startnoise tp 4.1e-23 10p 5n\n* startnoise is a comment here"] {
+        list [dict get $source node] [format %.3g [dict get $source density]] \
+            [format %.3g [dict get $source step]] [format %.3g [dict get $source length]]
+    }
+} -result {{tp 4.1e-23 1e-11 5e-09}}
+
+test pnoise-8.2 {a garbled start-up noise line fails} -body {
+    list [catch {pnoise::start_noise "*startnoise tp 4.1e-23 10p"} first] $first \
+        [catch {pnoise::start_noise "*startnoise tp 4.1x-23 10p 5n"} second] $second \
+        [catch {pnoise::start_noise "*startnoise tp 4.1e-23 10p 10p"} third] $third
+} -result {1 {start-up noise line '*startnoise tp 4.1e-23 10p' needs a node, a density, a step and a length} 1 {'4.1x-23' is not a number} 1 {start-up noise line '*startnoise tp 4.1e-23 10p 10p' needs a positive density and a length of two steps or more}}
+
+# sigma = sqrt(4e-22 / (2 x 10 ps)) = 4.47 uA over 20000 samples, whose
+# variance is known to about 1 %
+test pnoise-8.3 {the samples have the density's sigma and no mean} -body {
+    set lines [pnoise::noise_sources [pnoise::start_noise "*startnoise tp 4e-22 10p 200n"] 1]
+    set values [noise_samples $lines]
+    set sum 0.0
+    set square 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+        set square [expr {$square + $value * $value}]
+    }
+    set count [llength $values]
+    set sigma [expr {sqrt($square / $count)}]
+    list $count [expr {abs($sigma / sqrt(4e-22 / 2e-11) - 1) < 0.03}] \
+        [expr {abs($sum / $count) < 0.03 * $sigma}]
+} -result {19999 1 1}
+
+test pnoise-8.4 {the noise repeats with its seed, differs between nodes and stops at its length} -body {
+    set text "*startnoise tp 4.1e-23 10p 1n\n*startnoise tn 4.1e-23 10p 1n"
+    set first [pnoise::noise_sources [pnoise::start_noise $text] 3]
+    set again [pnoise::noise_sources [pnoise::start_noise $text] 3]
+    set other [pnoise::noise_sources [pnoise::start_noise $text] 4]
+    set tn [lsearch -inline $first "Istart1 *"]
+    list [expr {$first eq $again}] [expr {$first ne $other}] [string range $tn 0 17] \
+        [expr {[noise_samples $first] ne [noise_samples [lrange $first [lsearch $first "Istart1 *"] end]]}] \
+        [regexp {1e-09 0\)$} [lindex $first [expr {[lsearch $first "Istart1 *"] - 1}]]]
+} -result {1 1 {Istart1 0 tn dc 0} 1 1}
 
 cleanupTests

@@ -14,6 +14,6 @@ Rp    tp   vcc  400
 Rn    tn   vcc  400
 Cp    tp   0    {ctank}
 Cn    tn   0    {ctank}
-Gneg  tp   tn   cur='-4m*tanh(v(tp,tn)/0.1)'
-Inp   0    tp   trrandom(2 1p 0 4.5u 0)
-Inn   0    tn   trrandom(2 1p 0 4.5u 0)
+Gneg  tp   tn   cur='-4m*tanh(v(tp,tn)/0.5)'
+*startnoise  tp  4.1e-23  10p  2n
+*startnoise  tn  4.1e-23  10p  2n

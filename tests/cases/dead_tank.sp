@@ -6,4 +6,4 @@ Rp    tp   0    400
 Rn    tn   0    400
 Cp    tp   0    0.33p
 Cn    tn   0    0.33p
-Inp   0    tp   trrandom(2 1p 0 4.5u 0)
+*startnoise  tp  4.1e-23  10p  2n

@@ -13,8 +13,8 @@ Rp    tp   vcc  400
 Rn    tn   vcc  400
 Cp    tp   0    C='0.33p*(1 - 0.05*(v(ctl) - 0.6))'
 Cn    tn   0    C='0.33p*(1 - 0.05*(v(ctl) - 0.6))'
-Gneg  tp   tn   cur='-4m*tanh(v(tp,tn)/0.1)'
-Inp   0    tp   trrandom(2 1p 0 4.5u 0)
-Inn   0    tn   trrandom(2 1p 0 4.5u 0)
+Gneg  tp   tn   cur='-4m*tanh(v(tp,tn)/0.5)'
+*startnoise  tp  4.1e-23  10p  2n
+*startnoise  tn  4.1e-23  10p  2n
 
 *pushing  ctl  node  5u  5n  ctl
