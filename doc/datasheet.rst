@@ -181,13 +181,19 @@ at tp is shown below at the three corners.
 6 Pushing
 =========
 
-The pnoise bench steps each shared source in a window of its own in one
-transient and reads the frequency shift against an undisturbed run with
-the same seed. The first table gives the pushing at each corner, in the band and at the
-vtune of section 5, with each source's density at 1 MHz. vcc
-and vdd are ideal sources in the bench, so only their pushing is given. A
-supply with a noise density S (V^2/Hz) at offset fm adds
-K^2 S / (2 fm^2) to the phase noise, with K the pushing in Hz/V.
+The pnoise bench steps the shared sources one after another in one
+transient. Each stays on once stepped, and each window's increment of the
+frequency shift is read over its last 1.5 ns against an undisturbed run
+with the same start-up noise. The bench feeds vcc and vdd from ideal
+sources through the supply feed (0.5 ohm and 1 nH) and steps each source
+by 5 mV. A pin's density is then that of the feed's resistance and of the
+circuit's own currents in it. The noise of the supplies themselves is not
+part of the estimate. A supply with a noise density S (V^2/Hz) at offset
+fm adds K^2 S / (2 fm^2) to the phase noise, with K the pushing in Hz/V.
+The first table gives the pushing at each corner, in the band and at the
+vtune of section 5, with each source's density at 1 MHz. The tables come
+from the CI run named in section 5, in which vcc and vdd were ideal
+sources at the pins, so only their pushing is given.
 
 =====================  ==============  ==============  ==============  ====================
 Source                 Typical         Slow            Fast            Density at 1 MHz

@@ -363,3 +363,58 @@ run took the same 4.9 min, which suggests that the error control, not
 the step limit, sets the steps. The CI run of commit 65dc852 took 50.4
 min, with the pnoise runs at 38.0 to 41.0 min, and that of commit 0327fa5
 54.8 min, with the pnoise runs at 39.8 to 45.3 min.
+
+
+6 Phase-noise run time, prescaler and layout builds
+====================================================
+
+**Bank fault's build failed inside the kit's PCell library.** Two builds
+that ran the npn13G2 PCell at once (signoff builds its fault copies side
+by side, with TMPDIR=/tmp) stopped with a FileNotFoundError naming a
+preprocessed kit module, such as /tmp/bondpad_code_pre.py. The library
+writes each module's preprocessed copy to one fixed name in the
+temporary folder and removes it after use, so one build removed the
+other's copy. Six PCell runs started at once with TMPDIR=/tmp failed in
+five cases. Every layout run now gets a fresh TMPDIR under the build
+folder of its own checkout. Two copies of the checkout built `make
+layout` side by side with TMPDIR=/tmp: with the old rule 2 of 24 builds
+failed, with the new rule none of 16, and six PCell runs at once, each
+with a folder of its own, all passed.
+
+**Start-up noise made every picosecond a breakpoint.** A 14 ns band-search
+run of the phase-noise fragment from rest took 82 s with trrandom noise
+held for 1 ps (trap, 1 ps step, typical corner) and 26 s with the same
+density drawn every 10 ps for the first 5 ns only. The oscillation grows
+from the noise left in the tank, so the noise need not run longer. The
+estimator now writes the start-up noise itself as seeded piecewise-linear
+sources from the fragment's density, and every run carries noise for its
+first 5 ns only.
+
+**Logic-supply pushing read from the varactor's recovery.** In the first
+pushing run on the supply feed, each source was switched off at the end
+of its window, and the varactor gate's turn-off transient, some 3.5 MHz
+decaying over several ns, fell into the vdd window that followed, which
+read -34.6 MHz/V. The sources now stay on once stepped, each window reads
+its own increment, and vdd goes first: -24.2 MHz/V with 10 ns windows
+(typical).
+
+**Short pushing windows read the bias sources up to 2.2 times off.**
+With windows of 3 to 6 ns read over their second half, vb read -24.5
+MHz/V against -10.9 MHz/V with 10 ns windows, because vdd's step, which
+settles with a time constant near 1.5 ns, was still moving. The windows
+(8, 5, 5, 6, 5, 7, 5 and 6 ns) come from the 10 ns runs at the typical
+and slow corners and are read over their last 1.5 ns. The significant
+sources (vtune, vg, vbt, vcc) then agree with the 10 ns windows within
+1.2 %, and vb, whose term is near -146 dBc/Hz, within 9 %.
+
+**A note from ngspice inside a figure.** ngspice wrote "Note: vcc: dc
+value used for op" to stderr in the middle of the line that printed the
+tank's node capacitance, and the estimator found no figure. Each run's
+stderr now goes to a file of its own, which the estimator searches for
+errors as it does the log.
+
+**Ideal test tanks scattered under trap.** The estimator's ideal test
+oscillators limited with tanh(v/0.1 V) at a 2 V swing. Under trap at
+1 ps their ISF alternated from slot to slot, and a supply-pushing test
+missed its known answer by 4 %. Their limiter now works over 0.5 V, and
+the same test is within 0.4 %.
