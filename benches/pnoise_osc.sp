@@ -49,13 +49,14 @@ XLn     tn      0       cparasitic c=14f
 * modulation at 1 MHz. Each current moves its node by about 5 mV, or the
 * tail current by 2 %, and each supply is stepped by 5 mV at its ideal
 * source. Each source stays on once stepped, and its window is read over
-* its last 1.5 ns, after its own settling (typical corner, 10 ns windows
-* as the reference). vdd, vbt, vcc and vg settle with time constants of
-* 1 to 2 ns through the bank drivers, the bias mirror and the varactor's
-* gate bias, and go ahead of the large varactor steps, whose slow
-* remainder would swamp the small ones.
+* its last 1.5 ns, after its own settling, which reads every pushing
+* within 3.5 % of 10 ns windows at the three corners. vdd, vb, vbt, vcc
+* and vg settle with time constants of 1 to 2 ns through the bank drivers,
+* the base bias, the bias mirror and the varactor's gate bias, and the
+* small steps go ahead of the large varactor ones, whose slow remainder
+* would swamp them.
 *pushing  vdd    supply   5m    8n   vdd vddr
-*pushing  vb     node     2.5u  5n   xosc.vb
+*pushing  vb     node     2.5u  8n   xosc.vb
 *pushing  tail   current  35u   5n   xosc.ep xosc.en
 *pushing  vbt    node     0.7u  6n   xosc.vbt
 *pushing  vbc    node     3.4u  5n   xosc.vbc

@@ -402,10 +402,10 @@ its own increment, and vdd goes first: -24.2 MHz/V with 10 ns windows
 With windows of 3 to 6 ns read over their second half, vb read -24.5
 MHz/V against -10.9 MHz/V with 10 ns windows, because vdd's step, which
 settles with a time constant near 1.5 ns, was still moving. The windows
-(8, 5, 5, 6, 5, 7, 5 and 6 ns) come from the 10 ns runs at the typical
-and slow corners and are read over their last 1.5 ns. The significant
-sources (vtune, vg, vbt, vcc) then agree with the 10 ns windows within
-1.2 %, and vb, whose term is near -146 dBc/Hz, within 9 %.
+(8, 8, 5, 6, 5, 7, 5 and 6 ns) come from the 10 ns runs at the three
+corners and are read over their last 1.5 ns. Each pushing then reads
+within 3.5 % of the 10 ns windows. With vb's window at 5 ns, vb read
+7 to 15 % high, because of a slow remainder of its own.
 
 **A note from ngspice inside a figure.** ngspice wrote "Note: vcc: dc
 value used for op" to stderr in the middle of the line that printed the

@@ -251,23 +251,33 @@ proc isf::normalise {level carrier target} {
 # Frequency change of a disturbed run against the reference over
 # crossings first to last, from a straight-line fit of their time
 # differences against the cycle count. Returns {shift standard_error}
-# in Hz, the error from the scatter about the line.
+# in Hz, the error from the scatter about the line. A disturbed run may
+# have drifted by any number of periods (a staircase of pushing steps
+# accumulates phase), so its crossings are paired with a constant index
+# offset that brings the first pair within half a period, and any later
+# pair that moves by a quarter period from the one before fails.
 proc isf::frequency_shift {reference disturbed first last period} {
     set count [expr {$last - $first + 1}]
     if {$count < 8} {
         error "$count zero crossings are too few for a frequency change"
     }
-    if {$first < 0 || $last >= [llength $reference] || $last >= [llength $disturbed]} {
+    if {$first < 0 || $last >= [llength $reference] || $first >= [llength $disturbed]} {
+        error "a frequency measurement runs past the recorded zero crossings"
+    }
+    set lag [expr {-round(([lindex $disturbed $first] - [lindex $reference $first]) / $period)}]
+    if {$first + $lag < 0 || $last + $lag >= [llength $disturbed]} {
         error "a frequency measurement runs past the recorded zero crossings"
     }
     set cycles {}
     set delays {}
+    set previous ""
     for {set i $first} {$i <= $last} {incr i} {
-        set delay [expr {[lindex $disturbed $i] - [lindex $reference $i]}]
-        if {abs($delay) > $period / 4.0} {
-            error [format "disturbed run is %.3g periods off the reference,\
-                so its crossings cannot be paired" [expr {$delay / $period}]]
+        set delay [expr {[lindex $disturbed [expr {$i + $lag}]] - [lindex $reference $i]}]
+        if {$previous ne "" && abs($delay - $previous) > $period / 4.0} {
+            error [format "the disturbed run's crossings move by %.3g periods in one cycle,\
+                so they cannot be paired" [expr {($delay - $previous) / $period}]]
         }
+        set previous $delay
         lappend cycles [expr {double($i - $first)}]
         lappend delays $delay
     }

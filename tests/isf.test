@@ -475,14 +475,27 @@ test isf-6.1 {a shorter period gives the frequency shift} -body {
     list [format %.4f [expr {$shift / 1e6}]] [expr {$error < 1e3}]
 } -result {1.3001 1}
 
-test isf-6.2 {crossings too far apart to pair fail} -body {
+# A run a whole period and a third ahead gives the same shift as one
+# that is not, since only the slope counts.
+test isf-6.2 {a run that has drifted by periods is paired by a constant offset} -body {
     set reference {}
     for {set k 0} {$k < 80} {incr k} {
         lappend reference [expr {$k * $period}]
     }
-    isf::frequency_shift $reference [lmap time $reference {expr {$time + $period / 3}}] \
-        30 70 $period
-} -returnCodes error -match glob -result {disturbed run is 0.333 periods off the reference*}
+    set pushed [pushed_crossings 80]
+    set drifted [lmap time $pushed {expr {$time - 1.34 * $period}}]
+    set plain [lindex [isf::frequency_shift $reference $pushed 30 70 $period] 0]
+    set moved [lindex [isf::frequency_shift $reference $drifted 30 70 $period] 0]
+    list [format %.4f [expr {$plain / 1e6}]] [expr {abs($moved / $plain - 1) < 1e-3}]
+} -result {1.3001 1}
+
+test isf-6.8 {a crossing missing from the disturbed run fails} -body {
+    set reference {}
+    for {set k 0} {$k < 80} {incr k} {
+        lappend reference [expr {$k * $period}]
+    }
+    isf::frequency_shift $reference [lreplace $reference 50 50] 30 70 $period
+} -returnCodes error -match glob -result {the disturbed run's crossings move by 1 periods in one cycle*}
 
 test isf-6.3 {too few crossings fail} -body {
     isf::frequency_shift {0 1 2 3 4 5 6 7 8} {0 1 2 3 4 5 6 7 8} 2 7 1.0
