@@ -418,3 +418,18 @@ oscillators limited with tanh(v/0.1 V) at a 2 V swing. Under trap at
 1 ps their ISF alternated from slot to slot, and a supply-pushing test
 missed its known answer by 4 %. Their limiter now works over 0.5 V, and
 the same test is within 0.4 %.
+
+**A pushing window's crossings could not be paired.** A staircase of
+pushing steps accumulates phase, and a run with 10 ns windows at the fast
+corner was 0.27 of a period ahead of the undisturbed run by its last
+window, past the quarter period within which the estimator paired
+crossings. Only the slope of the delays gives the frequency shift, so the
+crossings are now paired with a constant offset of whole periods, and a
+pair that moves by a quarter period within one cycle fails.
+
+**Prescaler runs of 2.4 to 3.3 min.** The prescaler bench held its twelve
+latch noise sources for 1 ps, so every picosecond was a breakpoint. The
+noise is now held for 5 ps at the same density (sigma over sqrt(5)) and
+the run ends two output periods after the 11 ns of settling. A run takes
+26 to 41 s (schematic, signoff sim of 2026-12-24 at the three corners),
+and the same deck with the 1 ps hold 170 s at the typical corner.
