@@ -388,7 +388,11 @@ density drawn every 10 ps for the first 5 ns only. The oscillation grows
 from the noise left in the tank, so the noise need not run longer. The
 estimator now writes the start-up noise itself as seeded piecewise-linear
 sources from the fragment's density, and every run carries noise for its
-first 5 ns only.
+first 5 ns only. With the changes of this section the bench took 342,
+341 and 367 s on one thread at the typical, slow and fast corners (signoff
+sim of 2026-12-24, trap at 1 ps), against 38 to 41 min at gear in the CI
+run of commit 65dc852, and estimated -102.15, -102.22 and -102.69 dBc/Hz
+against -102.29, -101.77 and -102.64 dBc/Hz there.
 
 **Logic-supply pushing read from the varactor's recovery.** In the first
 pushing run on the supply feed, each source was switched off at the end
