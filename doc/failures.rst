@@ -366,9 +366,10 @@ min, with the pnoise runs at 38.0 to 41.0 min, and that of commit 0327fa5
 
 
 6 Calibration reach
-===================
+============
 
-**A target near a tie could end in a band that cannot reach it.** The
+
+
 calibration held vtune at vdd/2 while it counted. The varactor's C-V step
 follows its gate bias, which is taken from vcc, so the middle of each
 band's span lies near 0.47 V at the slow corner, 0.55 V at typical and
@@ -395,3 +396,76 @@ left 3 MHz of drift 3 ns later at fast. Each band run now starts at the
 hold level from the operating point, steps down to 0.1 V and then up to
 vdd - 0.1 V, and measures 12 cycles rather than 20, which takes a run
 from 11.05 ns to 8.75 ns.
+=======
+7 Phase-noise run time, prescaler and layout builds
+====================================================
+
+**Bank fault's build failed inside the kit's PCell library.** Two builds
+that ran the npn13G2 PCell at once (signoff builds its fault copies side
+by side, with TMPDIR=/tmp) stopped with a FileNotFoundError naming a
+preprocessed kit module, such as /tmp/bondpad_code_pre.py. The library
+writes each module's preprocessed copy to one fixed name in the
+temporary folder and removes it after use, so one build removed the
+other's copy. Six PCell runs started at once with TMPDIR=/tmp failed in
+five cases. Every layout run now gets a fresh TMPDIR under the build
+folder of its own checkout. Two copies of the checkout built `make
+layout` side by side with TMPDIR=/tmp: with the old rule 2 of 24 builds
+failed, with the new rule none of 16, and six PCell runs at once, each
+with a folder of its own, all passed.
+
+**Start-up noise made every picosecond a breakpoint.** A 14 ns band-search
+run of the phase-noise fragment from rest took 82 s with trrandom noise
+held for 1 ps (trap, 1 ps step, typical corner) and 26 s with the same
+density drawn every 10 ps for the first 5 ns only. The oscillation grows
+from the noise left in the tank, so the noise need not run longer. The
+estimator now writes the start-up noise itself as seeded piecewise-linear
+sources from the fragment's density, and every run carries noise for its
+first 5 ns only. With the changes of this section the bench took 342,
+341 and 367 s on one thread at the typical, slow and fast corners (signoff
+sim of 2026-12-24, trap at 1 ps), against 38 to 41 min at gear in the CI
+run of commit 65dc852, and estimated -102.15, -102.22 and -102.69 dBc/Hz
+against -102.29, -101.77 and -102.64 dBc/Hz there.
+
+**Logic-supply pushing read from the varactor's recovery.** In the first
+pushing run on the supply feed, each source was switched off at the end
+of its window, and the varactor gate's turn-off transient, some 3.5 MHz
+decaying over several ns, fell into the vdd window that followed, which
+read -34.6 MHz/V. The sources now stay on once stepped, each window reads
+its own increment, and vdd goes first: -24.2 MHz/V with 10 ns windows
+(typical).
+
+**Short pushing windows read the bias sources up to 2.2 times off.**
+With windows of 3 to 6 ns read over their second half, vb read -24.5
+MHz/V against -10.9 MHz/V with 10 ns windows, because vdd's step, which
+settles with a time constant near 1.5 ns, was still moving. The windows
+(8, 8, 5, 6, 5, 7, 5 and 6 ns) come from the 10 ns runs at the three
+corners and are read over their last 1.5 ns. Each pushing then reads
+within 3.5 % of the 10 ns windows. With vb's window at 5 ns, vb read
+7 to 15 % high, because of a slow remainder of its own.
+
+**A note from ngspice inside a figure.** ngspice wrote "Note: vcc: dc
+value used for op" to stderr in the middle of the line that printed the
+tank's node capacitance, and the estimator found no figure. Each run's
+stderr now goes to a file of its own, which the estimator searches for
+errors as it does the log.
+
+**Ideal test tanks scattered under trap.** The estimator's ideal test
+oscillators limited with tanh(v/0.1 V) at a 2 V swing. Under trap at
+1 ps their ISF alternated from slot to slot, and a supply-pushing test
+missed its known answer by 4 %. Their limiter now works over 0.5 V, and
+the same test is within 0.4 %.
+
+**A pushing window's crossings could not be paired.** A staircase of
+pushing steps accumulates phase, and a run with 10 ns windows at the fast
+corner was 0.27 of a period ahead of the undisturbed run by its last
+window, past the quarter period within which the estimator paired
+crossings. Only the slope of the delays gives the frequency shift, so the
+crossings are now paired with a constant offset of whole periods, and a
+pair that moves by a quarter period within one cycle fails.
+
+**Prescaler runs of 2.4 to 3.3 min.** The prescaler bench held its twelve
+latch noise sources for 1 ps, so every picosecond was a breakpoint. The
+noise is now held for 5 ps at the same density (sigma over sqrt(5)) and
+the run ends two output periods after the 11 ns of settling. A run takes
+26 to 41 s (schematic, signoff sim of 2026-12-24 at the three corners),
+and the same deck with the 1 ps hold 170 s at the typical corner.
