@@ -366,10 +366,9 @@ min, with the pnoise runs at 38.0 to 41.0 min, and that of commit 0327fa5
 
 
 6 Calibration reach
-============
+===================
 
-
-
+**A target near a tie could end in a band that cannot reach it.** The
 calibration held vtune at vdd/2 while it counted. The varactor's C-V step
 follows its gate bias, which is taken from vcc, so the middle of each
 band's span lies near 0.47 V at the slow corner, 0.55 V at typical and
@@ -396,9 +395,9 @@ left 3 MHz of drift 3 ns later at fast. Each band run now starts at the
 hold level from the operating point, steps down to 0.1 V and then up to
 vdd - 0.1 V, and measures 12 cycles rather than 20, which takes a run
 from 11.05 ns to 8.75 ns.
-=======
+
 7 Phase-noise run time, prescaler and layout builds
-====================================================
+===================================================
 
 **Bank fault's build failed inside the kit's PCell library.** Two builds
 that ran the npn13G2 PCell at once (signoff builds its fault copies side
