@@ -13,6 +13,7 @@ Xbuf    tp tn outp outn vbn vcc gnd                         out_buffer
 * divide by 64 and conversion to the logic supply
 Xpre    tp tn divp divn vbn vcc gnd                         prescaler
 Xcnv    divp divn div_out vbn vdd vcc gnd                   cml2cmos
+Xdcnv   vdd gnd                                             decap_converter
 
 * top-level wiring, tank to buffer and prescaler
 XCwtp   tp      gnd     cparasitic c=6f

@@ -10,5 +10,6 @@ Xtail   ep en vbt vbc band3 band2 gnd           vco_tail
 Xbias   iref vb vbt vbn vbc vcc gnd             bias
 Xbank   tp tn band3 band2 band1 band0 vdd gnd   cap_bank
 Xvar    tp tn vtune vcc gnd                     varactor
+Xdec    vcc vdd gnd                             decap
 
 .ends vco_osc
