@@ -59,7 +59,7 @@ $(PROBES) &: scripts/probes.tcl $(NETLISTS)
 
 $(TUNE) &: scripts/probes.tcl $(NETLISTS) benches/tune_dut.spice
 	mkdir -p $(BUILD)/probes
-	tclsh scripts/probes.tcl -from 14n -to 22n -lvfrom 1p $(BUILD)/probes/tune \
+	tclsh scripts/probes.tcl -from '$$&probe_from' -to '$$&probe_to' -lvfrom 1p $(BUILD)/probes/tune \
 	    "xdut tp tn outp outn vcc vdd 0 iref vtune band3 band2 band1 band0 vbn tune_dut" \
 	    $(NETLISTS) benches/tune_dut.spice
 
