@@ -3,21 +3,24 @@
 * osc1.sp  one-band oscillator start-up testbench
 * ------------------------------------------------------------------
 .include $ROOT/circuit/vco_osc.spice
+.include $ROOT/benches/supply_feed.spice
 
-.options method=gear reltol=1e-4
+* trap at 0.9 ps as in the tune bench, KLU but for the noise run
+.options method=trap reltol=1e-4 klu
 .save v(tp) v(tn) v(vdd)
 + inoise_spectrum onoise_spectrum inoise_total onoise_total
 
 * ------------------------------------------------------------------
 * supplies, reference and controls
 * ------------------------------------------------------------------
-* Every source ramps from 0 in 1 ns. The dc values serve the operating
-* point of the noise run. Band 7, vtune at half the logic supply.
+* Every source ramps from 0 in 1 ns, vcc and vdd through the package
+* and board feed. The dc values serve the operating point of the noise
+* run. Band 7, vtune at half the logic supply.
 
 Vcc     vccs    0       dc {vdd}            pwl(0 0 1n {vdd})
-Rcc     vccs    vcc     0.1
+Xfcc    vccs    vcc                         supply_feed
 Vdd     vdds    0       dc {vdd_logic}      pwl(0 0 1n {vdd_logic})
-Rdd     vdds    vdd     0.1
+Xfdd    vdds    vdd                         supply_feed
 Iref    vcc     iref    dc 100u             pwl(0 0 1n 100u)
 
 Vb3     b3s     0       dc 0                pwl(0 0 1n 0)
@@ -40,9 +43,6 @@ Xosc    tp tn vcc vdd 0 iref vtune band3 band2 band1 band0 vbn  vco_osc
 * (small-signal at 13 GHz, typical corner) and 6 fF of top-level wiring
 XLp     tp      0       cparasitic c=14f
 XLn     tn      0       cparasitic c=14f
-* tank wiring to the buffer and prescaler
-XCwtp   tp      0       cparasitic c=6f
-XCwtn   tn      0       cparasitic c=6f
 
 * ------------------------------------------------------------------
 * start-up noise
@@ -51,11 +51,12 @@ XCwtn   tn      0       cparasitic c=6f
 * operating point: inoise is the differential output noise referred to
 * one side's source, so each of two independent sources carries
 * inoise^2/2, and a sample held for ts has a one-sided density of
-* 2 sigma^2 ts. Hence sigma = inoise / sqrt(4 ts), with ts = 5 ps.
+* 2 sigma^2 ts sinc^2(f ts). Hence sigma = inoise / (sqrt(4 ts)
+* sinc(f0 ts)), with ts = 20 ps as in the tune bench.
 * Iacd finds the oscillation frequency for the noise run.
 
-Inp     0       tp      dc 0    ac 0    trrandom(2 5p 0 1u 0)
-Inn     0       tn      dc 0    ac 0    trrandom(2 5p 0 1u 0)
+Inp     0       tp      dc 0    ac 0    trrandom(2 20p 0 1u 0)
+Inn     0       tn      dc 0    ac 0    trrandom(2 20p 0 1u 0)
 Iacd    tn      tp      dc 0    ac 1
 
 .control
@@ -64,18 +65,22 @@ ac lin 281 9g 16g
 let bdiff = imag(1/(v(tp)-v(tn)))
 meas ac f0 when bdiff=0 cross=1
 let noise_to = f0*1.001
+option sparse
 noise v(tp,tn) inp lin 2 $&f0 $&noise_to
+option klu
 setplot previous
-let sigma = inoise_spectrum[0]/sqrt(4*5e-12)
-alter @inp[trrandom] = [ 2 5p 0 $&sigma 0 ]
-alter @inn[trrandom] = [ 2 5p 0 $&sigma 0 ]
+let hold = pi*f0*20e-12
+let sigma = inoise_spectrum[0]/sqrt(4*20e-12)/(sin(hold)/hold)
+alter @inp[trrandom] = [ 2 20p 0 $&sigma 0 ]
+alter @inn[trrandom] = [ 2 20p 0 $&sigma 0 ]
 
 * ------------------------------------------------------------------ transient
-tran 2p 15n 0 2p
+tran 0.9p 15n 0 0.9p
 let vdiff = v(tp)-v(tn)
 
 * frequency over 40 settled cycles
 meas tran t_first when vdiff=0 rise=1 td=11n
+meas tran t_middle when vdiff=0 rise=21 td=11n
 meas tran t_last when vdiff=0 rise=41 td=11n
 let f_ghz = 40/(t_last - t_first)/1e9
 
@@ -85,6 +90,16 @@ meas tran tp_lo min v(tp) from=13n to=15n
 meas tran tn_hi max v(tn) from=13n to=15n
 meas tran tn_lo min v(tn) from=13n to=15n
 let amp_v = (tp_hi - tp_lo + tn_hi - tn_lo)/4
+
+* The halves of the frequency window must agree within 0.02 %, or the
+* run gives no frequency and no amplitude.
+let f_first = 20/(t_middle - t_first)
+let f_second = 20/(t_last - t_middle)
+if abs(f_second/f_first - 1) > 2e-4
+  echo "osc1: not settled ($&f_first and $&f_second Hz)"
+  let f_ghz = 0
+  let amp_v = 0
+end
 
 * start-up to 90 % of the settled differential peak
 let dpeak = 1.8*amp_v
