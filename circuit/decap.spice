@@ -77,16 +77,3 @@ XUbank9 damp4   gnd     decap_unit
 XUbank10 damp4  gnd     decap_unit
 
 .ends decap
-
-* ------------------------------------------------------------ converter
-* The converter's inverters on vdd, 100 ohm and 27 pF, the bank drivers'
-* time constant, so that the two branches together keep it
-
-.subckt decap_converter vdd gnd
-XRcnv   vdd     damp    gnd     rppd w=5u l=1.65u b=0
-XUcnv1  damp    gnd     decap_unit
-XUcnv2  damp    gnd     decap_unit
-XUcnv3  damp    gnd     decap_unit
-XUcnv4  damp    gnd     decap_unit
-XUcnv5  damp    gnd     decap_unit
-.ends decap_converter
