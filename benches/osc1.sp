@@ -62,6 +62,7 @@ Iacd    tn      tp      dc 0    ac 1
 .control
 * ------------------------------------------------------------------ noise
 ac lin 281 9g 16g
+set acplot = $curplot
 let bdiff = imag(1/(v(tp)-v(tn)))
 meas ac f0 when bdiff=0 cross=1
 let noise_to = f0*1.001
@@ -69,7 +70,7 @@ option sparse
 noise v(tp,tn) inp lin 2 $&f0 $&noise_to
 option klu
 setplot previous
-let hold = pi*f0*20e-12
+let hold = pi*{$acplot}.f0*20e-12
 let sigma = inoise_spectrum[0]/sqrt(4*20e-12)/(sin(hold)/hold)
 alter @inp[trrandom] = [ 2 20p 0 $&sigma 0 ]
 alter @inn[trrandom] = [ 2 20p 0 $&sigma 0 ]
