@@ -74,9 +74,9 @@ Imaster6 xdut.xpre.xstage6.mp xdut.xpre.xstage6.mn dc 0 trrandom(2 20p 0 1.25u 0
 Islave6  xdut.divp            xdut.divn            dc 0 trrandom(2 20p 0 1.25u 0)
 
 * ------------------------------------------------------------------
-* counter in Icarus, enable driven directly from 15 to 35 ns
+* counter in Icarus, enable driven directly from 12 to 32 ns
 * ------------------------------------------------------------------
-Venable enable_source 0 pwl(0 0 15n 0 15.08n {vdd_logic} 35n {vdd_logic} 35.08n 0)
+Venable enable_source 0 pwl(0 0 12n 0 12.08n {vdd_logic} 32n {vdd_logic} 32.08n 0)
 Vreset  reset_source  0 pwl(0 0 2n 0 2.08n {vdd_logic})
 Xr2  enable_source enable   0  rppd w=5u l=1u b=0
 Xc2  enable   0  cparasitic c=5f
@@ -100,18 +100,21 @@ Aoutput [q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11]
 
 * The divide ratio is a ratio of two periods of one run, which the
 * integration's frequency error leaves alone, so the run keeps the
-* project's 1 ps step.
-.options method=trap reltol=1e-4 klu
+* project's 1 ps step. The run stays on Sparse: with KLU it stopped with
+* 'timestep too small' at vcc 25.2 ns into the slow corner at -20 C and
+* 2.75 V (startup deck of commit 1832d5d), and with Sparse the same deck
+* ran on.
+.options method=trap reltol=1e-4
 
 .control
 save v(vcc) v(vdd) i(vcc) i(vdd) v(div_out) v(enable) v(xdut.tp) v(xdut.tn)
 + v(xdut.xosc.vb) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 + v(count6) v(count7) v(count8) v(count9) v(count10) v(count11) v(outp) v(outn)
-tran 1p 48n 0 1p
+tran 1p 45n 0 1p
 
 * tank amplitude and start-up time
 let tank = v(xdut.tp) - v(xdut.tn)
-meas tran amp_final max tank from=43n to=48n
+meas tran amp_final max tank from=40n to=45n
 let t90_level = 0.9 * amp_final
 meas tran t90 when tank=$&t90_level rise=1
 let t90_ns = t90 * 1e9
@@ -125,7 +128,7 @@ end
 echo "t90_ns = $&t90_ns"
 
 * division ratio over four output periods
-meas tran logic_final avg v(vdd) from=38n to=48n
+meas tran logic_final avg v(vdd) from=35n to=45n
 let logic_half = logic_final / 2
 meas tran div_first when v(div_out)=$&logic_half rise=1 from=14n
 meas tran div_last when v(div_out)=$&logic_half rise=5 from=14n
@@ -136,13 +139,13 @@ echo "divide_ratio = $&divide_ratio"
 
 * power of both supplies at the macro's pins over the last 10 ns
 let supply_power = -(v(vcc) * i(vcc) + v(vdd) * i(vdd))
-meas tran power_avg avg supply_power from=38n to=48n
+meas tran power_avg avg supply_power from=35n to=45n
 let power_mw = power_avg * 1e3
 echo "power_mw = $&power_mw"
 
 * base drop below vcc within 10 mV of its final value
 let base_drop = v(vcc) - v(xdut.xosc.vb)
-meas tran base_final avg base_drop from=38n to=48n
+meas tran base_final avg base_drop from=35n to=45n
 * A comparison vector gives ngspice's when-measure a wrong time, so the
 * distance itself is crossed.
 let base_error = abs(base_drop - base_final)
