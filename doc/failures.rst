@@ -363,3 +363,95 @@ run took the same 4.9 min, which suggests that the error control, not
 the step limit, sets the steps. The CI run of commit 65dc852 took 50.4
 min, with the pnoise runs at 38.0 to 41.0 min, and that of commit 0327fa5
 54.8 min, with the pnoise runs at 39.8 to 45.3 min.
+
+6 Oscillator benches, time step and supply
+==========================================
+
+**Frequencies read 0.6 to 1.1 % low.** tune, osc1 and startup ran gear
+at a 2 ps step, whose numerical dispersion lowers a frequency as the
+square of omega times the step. The benches moved to trap. A one-band
+bench (step) now runs band 15 at vdd_logic - 0.1 V, the highest
+frequency, at a step and at half of it, and a row holds the change to
+0.05 % at every corner.
+
+**Trap at 1 ps not converged at the top of the range.** Halving the
+1 ps step moved band 15 at vdd_logic - 0.1 V by 0.048, 0.052 and
+0.057 % (slow, typical and fast corners, extracted core, step bench of
+commit 4ffd5b7 run at 1 ps), against the 0.05 % that a frequency must
+hold. At the fast corner 1, 0.5 and 0.25 ps read 14.9974, 15.0060 and
+15.0082 GHz, as trap's frequency error of (omega h)^2/12 predicts, so
+halving any step takes three quarters of its error off. tune, osc1 and
+step run at 0.9 ps, where halving moves the frequency by 0.039, 0.043
+and 0.046 % (step bench, signoff sim of commit 1832d5d). startup reads only a ratio of
+two periods of one run and keeps 1 ps.
+
+**Mid-vtune window read before the varactor bias settled.** Stepping
+vtune up from 0.1 V drives the varactor through its C-V step, and the
+charge that the gates take lifts their shared bias by some 60 mV, which
+recovers with a time constant of about 1.2 ns. Band 15 at the typical
+corner (one-band tune deck, trap 1 ps) still rose by 0.03 % an ns at mid
+vtune 2.5 ns after the step, and the old window 0.8 ns after it read
+0.08 % apart in its two halves. tune now starts each band at mid vtune,
+so that the bias settles with the start-up, steps up to vdd_logic - 0.1 V
+(settled within 0.6 ns) and then down to 0.1 V (within 1.6 ns), and
+gives no frequency for a window whose halves differ by more than 0.02 %
+or whose amplitudes differ by more than 1 %. In the signoff sim runs of
+commit 1832d5d (three corners and the cold runs at 2.75 V) the halves
+differed by at most 0.010 % in frequency and 0.48 % in amplitude.
+
+**Supply ramp through the package feed.** With 1 nH and 0.5 ohm of feed
+and no decoupling vcc overshot by 81 mV and still rang 3 ns after the
+ramp (one-band tune deck, band 15, typical corner). A bare 1.35 pF MIM on
+vcc raised the overshoot to 300 mV, and a bare 2.7 pF on vdd took the
+fast corner's logic supply to 1.377 V. The decoupling is therefore
+rppd in series with MIM, 20 ohm and 81 pF on vcc and 50 ohm and 54 pF on
+vdd, and the first vdd branch, 100 ohm and 13.5 pF, still let vdd reach
+1.3266 V at the fast corner and the bank drivers 1.3285 V, over their
+settled 1.3265 V.
+
+**Core bias npn13G2 over 1.5 V during the ramp.** At the fast corner the
+bias's xqns1 reaches 1.558 V of Vce near the end of the 1 ns ramp with
+the ideal source, while its base line has not yet risen (band 4,
+one-band tune deck, probes from time 0). With the feed and the
+decoupling it reaches 1.541 V, because the rail rises more slowly. No
+row covers it, because the Vce probes open after the start-up. It is
+not mended here.
+
+**Common mode with the supply inductance.** With the feed and the
+decoupling removed (by hand, on a copy of tune's common-mode .ac, bands
+0, 7 and 15) the tank's common mode resonates near 3.5 GHz, below the
+5 to 40 GHz of the row, and stays at +30 to +31 mS at the typical and
+fast corners, so no resonance with negative conductance was pulled
+into the range. With the decoupling the row reads +52 to +56 mS.
+
+**startup stopped under KLU.** At the slow corner with -20 C and 2.75 V
+(a case that no row runs) the whole circuit stopped at 25.2 ns with
+'timestep too small' at vcc (startup deck of commit 1832d5d, trap 1 ps,
+KLU). Nothing in the waveforms before it stood out, and the same deck
+with Sparse ran on, so startup stays on Sparse. tune keeps KLU, under
+which all its runs completed.
+
+**Start-up time of a tank that never starts.** startup took t90 at the
+first crossing of 90 % of the final peak, which a dead tank's noise
+crosses at once. On a copy with the core's tail legs removed (typical
+corner, startup deck of commit 1832d5d) the tank settled at a 1.26 mV
+differential peak and the bare measure gave t90 = 0.240 ns. A tank
+under 0.2 V differential, 0.1 V a side, now reads as not started and
+gives 1000 ns.
+
+**tune and startup over their run-time budgets.** tune took 14 to
+16 CPU-min a run at gear 2 ps and would have taken some 38 at trap
+1 ps, startup 11 to 13. Without changing a row: the first divider stage
+in tune stands as its measured input load (12 fF a side), KLU solves
+tune's transients, the start-up noise is sampled every 20 ps with its
+density at the carrier kept and ends once the tank passes 10 mV, tune
+pauses each band once it has settled and schedules its windows from
+there rather than from the slowest band, and startup's count window
+moved from 25 to 45 ns to 12 to 32 ns, with the run ending at 45 ns.
+In signoff sim runs, one single-thread run at a time on each of three
+cores, tune took 7.8, 8.8 and 7.7 min (typical, slow, fast) and 8.9 and
+8.6 min cold at 2.75 V (typical, fast), 41.8 min for its five runs
+against a budget of 40 (commit 1832d5d), and startup 4.7, 4.9 and
+4.7 min and 5.2 and 5.4 min cold, against 6 a run (commit e457de6). tune stays over its budget
+by some 5 %: the settled windows, the vtune steps between them and the
+start-up of the slow corner's low bands, up to 11.5 ns, take the rest.
