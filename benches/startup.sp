@@ -127,6 +127,11 @@ if amp_final < 0.2
 end
 echo "t90_ns = $&t90_ns"
 
+* The count window opens at 12 ns, and the count is judged only once the
+* tank has started.
+let count_lead_ns = 12 - t90_ns
+echo "count_lead_ns = $&count_lead_ns"
+
 * division ratio over four output periods
 meas tran logic_final avg v(vdd) from=35n to=45n
 let logic_half = logic_final / 2

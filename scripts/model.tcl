@@ -34,6 +34,10 @@ namespace eval model {
     variable hold_share      0.45
 
     # transient of one run
+    # trap at 0.9 ps, as tune, whose step bench shows that halving the step
+    # moves band 15 at the top of the range by under 0.05 % at every
+    # corner. KLU runs the transient faster, and the decks hold no noise
+    # analysis, which KLU breaks.
     # Each run starts at its first level from the operating point with an
     # 80 fC differential kick. The band runs start at the hold level, where
     # the tuning curve is steepest, because a step into it leaves the
@@ -300,7 +304,7 @@ proc model::deck {name code levels root seed} {
         ".include $::env(SIGNOFF_NETLIST)" \
         ".include $root/circuit/vco_osc.spice" \
         ".include $root/benches/supply_feed.spice" \
-        ".options method=trap reltol=1e-4" \
+        ".options method=trap reltol=1e-4 klu" \
         "" \
         "* oscillator and its loads" \
         "Xosc    tp tn vcc vdd 0 iref vtune band3 band2 band1 band0 vbn  vco_osc" \
@@ -332,7 +336,7 @@ proc model::deck {name code levels root seed} {
         "set wr_vecnames" \
         "setseed $seed" \
         "save v(tp) v(tn)" \
-        "tran 1p $stop 0 1p" \
+        "tran 0.9p $stop 0 0.9p" \
         "wrdata $name.txt v(tp) v(tn)" \
         "quit" \
         ".endc" \
