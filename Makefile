@@ -73,7 +73,7 @@ $(TUNE) &: scripts/probes.tcl $(NETLISTS) benches/tune_dut.spice
 # The startup rows that name other conditions (-20 C at high supplies) are
 # set to the typical corner's here, so that one run is made, and they are
 # printed with the conditions of that run.
-SIM_MINUTES := 6
+SIM_MINUTES := 5
 sim: all
 	@echo "make sim: the whole circuit (startup bench) at the typical corner, one ngspice run of about $(SIM_MINUTES) CPU-min"
 	signoff sim signoff/sacvco.toml startup --corner typical --at vdd=2.5 --at vdd_logic=1.2 --at temp=27

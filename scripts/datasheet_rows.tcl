@@ -20,6 +20,7 @@ set sources {
     startup   "extracted (1)"
     pnoise    "extracted (1), estimate"
     osc1      "extracted (1)"
+    step      "extracted (1)"
     prescaler "schematic"
     buffer    "schematic"
     logic     "RTL in Icarus"
@@ -28,6 +29,8 @@ set sources {
 set model_sources {
     model_calibration "model"
     model_unreached   "model"
+    model_grid_calibration "model"
+    model_grid_unreached   "model"
     model_agreement   "model against extracted (1), loads lumped"
 }
 
