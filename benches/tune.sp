@@ -10,9 +10,11 @@
 * A 0.9 ps step holds the frequency within 0.05 % of a run at half the
 * step up to the top of the range (the step bench). KLU took a quarter
 * off a transient (band 15, typical corner, 9.1 against 12.0 CPU-s for
-* 6 ns) with the same waveforms to 1e-8 V, but ngspice runs no noise
-* analysis with it, so the noise run switches to Sparse.
-.options method=trap reltol=1e-4 klu
+* 6 ns) with the same waveforms to 1e-8 V, so the transients use it. The
+* small-signal runs stay on Sparse: ngspice runs no noise analysis with
+* KLU, and at fast process, 85 C and low supplies the tank-loss operating
+* points of bands 4 and 7 failed with it and converged on Sparse.
+.options method=trap reltol=1e-4
 .save v(tp) v(tn) v(outp) v(outn) v(vdd) v(vcc)
 + v(xdut.xosc.ep) v(xdut.xosc.en) v(xdut.xosc.xtail.tep) v(xdut.xosc.xtail.ten)
 + inoise_spectrum onoise_spectrum inoise_total onoise_total
@@ -174,9 +176,7 @@ foreach code $bands
   setplot const
   let noise_from = {$acplot}.f0
   let noise_to = noise_from*1.001
-  option sparse
   noise v(tp,tn) inp lin 2 $&noise_from $&noise_to
-  option klu
   setplot previous
   set noiseplot = $curplot
 
@@ -219,6 +219,7 @@ end
 compose window_slot values 1 2 0
 compose window_cycles values 21.2 21.2 22
 compose window_settle values 0 0.8e-9 1.8e-9
+option klu
 
 foreach code $bands
   setplot const
