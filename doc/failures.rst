@@ -533,8 +533,17 @@ into the range. With the decoupling the row reads +52 to +56 mS.
 (a case that no row runs) the whole circuit stopped at 25.2 ns with
 'timestep too small' at vcc (startup deck of commit 1832d5d, trap 1 ps,
 KLU). Nothing in the waveforms before it stood out, and the same deck
-with Sparse ran on, so startup stays on Sparse. tune keeps KLU, under
-which all its runs completed.
+with Sparse ran on, so startup stays on Sparse. tune keeps KLU for its transients.
+
+**tune's tank-loss operating points failed under KLU.** At the crossing
+of fast process, 85 C and 2.25 V with 1.08 V (make crossings on commit
+cdd5f2c) the operating points of the tank-loss runs of bands 4 and 7,
+with the core's reference off, failed after gmin and source stepping, and
+the bench read their start-up margins as 0. Run alone each converged, and
+the same sequence of small-signal runs on Sparse converged in every band
+(margin 1.519 in band 4 and 1.640 in band 7). tune's small-signal runs
+are now on Sparse and only its transients on KLU; the crossing then gave
+every figure (signoff sim of commit bdf59fc).
 
 **Start-up time of a tank that never starts.** startup took t90 at the
 first crossing of 90 % of the final peak, which a dead tank's noise
