@@ -18,11 +18,14 @@ sg13_lv MOS varactor the fine tune. An emitter-follower buffer drives a
 100 ohm differential load. A CML divide-by-64 prescaler and a CML-to-CMOS
 converter feed the calibration logic sacvco_cal, which counts prescaler
 edges over a window of reference cycles at start-up and selects the band
-nearest a target count by a successive-approximation search.
+nearest a target count by a successive-approximation search. The
+block decap decouples vcc at the tap feed, the bias and the base bypass
+and vdd at the bank drivers and the converter, each branch an rppd in
+series with cap_cmim, so that the package feed sees a resistance.
 
 The core, the bank and the varactor are drawn and every bench simulates
-them from their extracted layouts. The tail, bias, buffer, prescaler and
-converter are schematics with estimated wire loads, the coil is a lumped
+them from their extracted layouts. The tail, bias, buffer, prescaler,
+converter and decoupling are schematics with estimated wire loads, the coil is a lumped
 model and sacvco_cal is placed and routed by the kit's OpenROAD flow.
 Phase noise is an estimate from the impulse sensitivity function and
 .noise densities, because ngspice has no periodic noise analysis.
@@ -50,6 +53,9 @@ The signal path is shown below.
          (EF + pair)   100 ohm           (EF + 6 CML /2)    (1.2 V)      |
                                                                      sacvco_cal
                                                    clk_ref, target -->  | --> band[3:0]
+
+     decap: vcc 20 ohm + 81 pF (tap feed, bias, base bypass), vdd 50 ohm + 54 pF
+            (bank drivers), vdd 100 ohm + 27 pF (converter); rppd + cap_cmim
 
 2.2 Analog macro
 ----------------
@@ -257,7 +263,7 @@ Four windows, no fifth                        4197 (26.9 us)
 Five windows, result band 0                   5247 (33.6 us)
 ============================================  =================
 
-vtune must be held at vdd/2 while busy is high. The search in the model
+vtune must be held at 0.45 vdd while busy is high. The search in the model
 for a target of 12.91 GHz at the typical corner is shown below.
 
 .. image:: plots/calibration_search.png
@@ -265,14 +271,21 @@ for a target of 12.91 GHz at the typical corner is shown below.
 7.2 Accuracy in the model
 -------------------------
 
-The model bench runs every band at vtune 0.1 V, vdd/2 and vdd - 0.1 V
-on the oscillator (the extracted core, bank and varactor) with the buffer
-and prescaler inputs as 14 fF a side, writes the table of the real-number
-model, and calibrates eight targets evenly spaced from 12.4
-to 13.6 GHz with sacvco_cal in Icarus. The error is the distance of the
-chosen band at vdd/2 from the target, in local band steps. The model is
-then compared with fresh transistor runs at vtune 0.35 V and 0.85 V in
-bands 2, 7 and 12, which the table never used. Figures are from the CI run of 2026-12-24 on commit 65dc852.
+The model bench runs every band on the oscillator (the extracted core,
+bank and varactor, fed through the supply model and the decoupling) with
+the buffer and prescaler inputs as 14 fF a side, at trap with a 0.9 ps
+maximum step, the step at which the step bench holds the frequency to
+0.05 %. Each band starts at the hold level 0.45 vdd, steps to 0.1 V and
+then to vdd - 0.1 V, and each level is read over 12 cycles whose two
+halves must agree. The bench writes the table of the real-number model
+and calibrates in Icarus with sacvco_cal eight targets evenly spaced from
+12.4 to 13.6 GHz (the specification's row) and a grid of 121 targets
+every 10 MHz over the same range (the project's rows). The error is the
+distance of the chosen band at 0.45 vdd from the target, in local band
+steps, and a target is out of reach when the chosen band cannot reach it
+with vtune from 0.1 V to vdd - 0.1 V. The model is then compared with
+fresh transistor runs at vtune 0.35 V and 0.85 V in bands 2, 7 and 12,
+which the table never used. Figures are from @CIRUN@.
 
 The calibration results at each corner are these.
 
@@ -347,7 +360,10 @@ The core, the bank and the varactor are drawn by Magic Tcl scripts from
 the kit's device generators. Sizes and areas are those of the layouts that
 the CI run of commit 65dc852 built. Each is mirror-symmetric about its vertical
 axis, has no DRC error and matches its schematic in LVS. The coil, tail,
-bias, buffer, prescaler and converter are not drawn.
+bias, buffer, prescaler, converter and decoupling are not drawn. The
+decoupling's 30 units of four 30 x 30 um MIMs hold some 108,000 um2 of
+MIM, which will set much of the macro's area; drawn under the supply
+rails it costs no extra routing.
 
 ==========  ==============  ==========  ==========================================
 Block       Size (um)       Area (um2)  Content
@@ -377,9 +393,16 @@ The figures hold within these limits.
   6 fF a side on the tank, and the undrawn blocks carry estimated wire
   loads.
 - Devices are silent in a transient, so every start-up is driven by seeded
-  noise sized from .noise.
+  noise sized from .noise, for the first few ns of a run only.
+- The supplies reach the macro through a model of the package feed, 1 nH
+  and 0.5 ohm from an ideal source; no bench models the bond wires'
+  mutual coupling or the supply's own noise.
+- Frequencies are read at trap with a 0.9 ps maximum step (1 ps in the
+  phase-noise bench, which reads no row's frequency but its carrier),
+  where halving the step moves the highest frequency by under 0.05 %.
 - Calibration over five windows (34 us) runs only in the model. The whole
-  circuit runs 60 ns with the counter in d_cosim.
+  circuit runs 45 ns with the counter in d_cosim, counting from 12 to
+  32 ns.
 - The OpenROAD flow uses one extraction rule set for both corners, so only
   the 5 % derate separates their wire delays.
 

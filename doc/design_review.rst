@@ -262,3 +262,134 @@ or showed too kindly. Each fix was run as recorded in the design failures.
        pushed 0.58 of the vtune gain through the varactor's gate bias,
        which now comes from vcc (design failures, "Varactor gate bias
        pushed by the logic supply").
+
+3 Review of the built specification
+===================================
+
+The specification as built, with the core, bank and varactor drawn, was
+reviewed after it landed: a clean-clone CI run, its run folders and
+waveforms, the netlists, benches, layout scripts, model and logic, and
+calibration targets of the review's own choosing through the model and
+logic. The findings are numbered 22 to 31 here; the review numbers them
+19 to 28 in the same order. Each fix is recorded in the design failures,
+sections 6 to 8. The status is that of the CI run of @CIRUN@, unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - 22
+     - Frequencies read 0.6 to 1.1 % low: tune, osc1, the model bench and
+       the crossings ran gear at 2 ps, whose numerical dispersion lowers a
+       frequency as its square.
+     - blocker
+     - Trap at a 0.9 ps maximum step in tune, osc1, step and the model
+       bench (KLU for their transients), trap at 1 ps in pnoise, whose
+       band search reads a frequency at 1 ps; startup keeps 1 ps, as it
+       reads only a ratio of two periods of one run (design failures,
+       "Trap at 1 ps not converged at the top of the range").
+     - Project row step_convergence on the step bench, band 15 at
+       vdd_logic - 0.1 V, the highest frequency. @STEP@ Every frequency
+       row, the model table and the crossings were rerun at the new step.
+       @COVER@
+   * - 23
+     - The tank's centre tap, the base bypass and the bias return to vcc
+       and the macro held no decoupling; the benches held vcc with an
+       ideal source, so a common mode pulled down by supply inductance
+       would not show.
+     - blocker
+     - The block decap (circuit/decap.spice): rppd in series with
+       cap_cmim, 20 ohm and 81 pF on vcc in three branches at the tap
+       feed, the bias and the base bypass, 50 ohm and 54 pF on vdd at the
+       bank drivers and 100 ohm and 27 pF at the converter, sized in its
+       comments from the supply-loop resonances. Every bench that runs
+       the oscillator feeds vcc and vdd through 1 nH and 0.5 ohm (design
+       failures, "Supply ramp through the package feed").
+     - common_mode in tune, 5 to 40 GHz, through the feed and the
+       decoupling. @CM@ With the feed and no decoupling (a copy by hand)
+       the common mode resonates near 3.5 GHz, below the row's range,
+       at +30 mS (design failures, "Common mode with the supply
+       inductance").
+   * - 24
+     - tune read mid and high vtune 0.8 ns after each step while the
+       varactor gate bias recovers over some 3 ns.
+     - minor
+     - tune starts each band at mid vtune, steps up and then down, and
+       gives no frequency for a window whose halves differ by more than
+       0.02 % or whose amplitudes differ by more than 1 % (design
+       failures, "Mid-vtune window read before the varactor bias
+       settled").
+     - tune. In the signoff sim runs of commit 1832d5d the halves differed
+       by at most 0.010 % in frequency and 0.48 % in amplitude; no window
+       was refused in the CI run.
+   * - 25
+     - startup's start-up time had no did-not-start guard.
+     - major
+     - A tank under 0.1 V a side reads as not started and gives 1000 ns
+       (design failures, "Start-up time of a tank that never starts").
+     - Shown once on a copy with the core's tail legs removed (typical
+       corner, startup deck of commit 1832d5d): a 1.26 mV differential
+       peak, t90 0.240 ns by the bare measure, 1000 ns with the guard.
+       Row startup_time: @T90@
+   * - 26
+     - osc1 counted its 6 fF of wiring twice (20 fF a side).
+     - minor
+     - 14 fF a side, the buffer and prescaler inputs and the wiring once.
+     - Rows one_band_amplitude_low and one_band_amplitude_high. @OSC1@
+   * - 27
+     - The prescaler ran only at 14.3 GHz, below the converged top of the
+       range and above its bottom.
+     - major
+     - Project rows at 15.3 GHz with 0.40 V of drive at the fast corner
+       and at 11.0 GHz with 0.32 V at the slow corner, beyond the range's
+       converged ends (15.02 GHz in band 15 at fast and -20 C, 11.24 GHz
+       in band 0 at slow) with each corner's smallest swing less some
+       margin.
+     - Rows prescaler_highest_frequency and prescaler_lowest_frequency.
+       @PRE@
+   * - 28
+     - No probe read the tail's smallest Vce (about 0.34 V at slow by
+       hand, against the budget of 0.35 V).
+     - minor
+     - A probe on the tail legs' Vce over tune's settled windows.
+     - Row tail_vce. @TAIL@ The supply ramp is not covered; the bias
+       mirror's npn13G2 reaches 1.541 V of Vce during it at the fast
+       corner, listed as ramp-vce-bias.
+   * - 29
+     - The datasheet gave the bank 16 unit cells (the layout has 15 and 2
+       dummies), and the README no longer opened with its table of
+       results; `make sim` printed nothing for 17 min.
+     - minor
+     - The count corrected; the README opens with what the IP is, its
+       block diagram and its results, each naming its run; `make sim`
+       runs one typical startup run and says so at its start.
+     - Reading. `make sim` took @MAKESIM@.
+   * - 30
+     - CI took 330 to 410 CPU-minutes, pnoise timed out at every corner,
+       and the bank fault's build failed in the kit's PCell library,
+       which writes every preprocessed module to one shared temporary
+       path.
+     - blocker
+     - A fresh TMPDIR under the build folder for every layout run (design
+       failures, "Bank fault's build failed inside the kit's PCell
+       library"); pnoise at trap 1 ps with start-up noise for 5 ns only
+       and a short reference run; tune and startup with settled windows
+       and an earlier count window; prescaler samples two output periods
+       after settling (design failures, sections 7 and 8).
+     - @CITIME@
+   * - 31
+     - The calibration held vtune at vdd/2, about which the slow corner's
+       tuning curve is lopsided, so a target just above a tie could end
+       beyond the lower band's vtune range.
+     - major
+     - vtune held at 0.45 vdd_logic while busy is high, which follows the
+       varactor's gate bias at every corner (design failures, "A target
+       near a tie could end in a band that cannot reach it").
+     - Project rows model_grid_calibration and model_grid_unreached over
+       121 targets every 10 MHz from 12.4 to 13.6 GHz. @GRID@

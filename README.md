@@ -11,8 +11,10 @@ from emitter to ground, drives a center-tapped tank coil. A 4-bit binary MIM
 bank sets the coarse band and an AC-coupled sg13_lv MOS varactor the fine
 tune. An emitter-follower buffer drives 100 ohm, and a CML divide-by-64
 prescaler with a CML-to-CMOS converter feeds the start-up calibration,
-which counts prescaler edges and picks the band nearest a target count. The
-main figure is the estimated phase noise at 1 MHz offset.
+which counts prescaler edges and picks the band nearest a target count.
+On-die decoupling, rppd in series with MIM, damps vcc and vdd against the
+package feed. The main figure is the estimated phase noise at 1 MHz
+offset.
 
 The analog supply vcc is 2.5 V (2.25 to 2.75 V), the logic supply vdd is
 1.2 V (1.08 to 1.32 V), and the temperature range is -20 to 85 C.
@@ -20,8 +22,8 @@ The analog supply vcc is 2.5 V (2.25 to 2.75 V), the logic supply vdd is
 ## 1 Block diagram
 
 The core, the bank and the varactor are drawn (Magic Tcl in layout/) and
-every bench simulates them from their extracted layouts. The other blocks
-are schematics, and the coil is a lumped model, because Magic extracts no
+every bench simulates them from their extracted layouts, fed through a
+supply model of 1 nH and 0.5 ohm. The other blocks are schematics, and the coil is a lumped model, because Magic extracts no
 inductance; its coupling of 0.5 is written as a T-equivalent of three
 inductors, with no K element.
 
@@ -37,7 +39,10 @@ inductors, with no K element.
               |                                  |
          out_buffer -- outp/outn         prescaler (/64) -- cml2cmos -- div_out
          (EF + pair)   100 ohm           (EF + 6 CML /2)    (1.2 V)      |
-                                                                  cal_counter
+                                                                  sacvco_cal
+
+     decap: vcc 20 ohm + 81 pF (tap feed, bias, base bypass),
+            vdd 50 ohm + 54 pF (bank drivers), 100 ohm + 27 pF (converter)
 ```
 
 ## 2 Ports
@@ -69,6 +74,8 @@ the runs outside CI, and the design failures and design review documents
 the faults met on the way. A row not met is listed in signoff/pending with
 its best figure, and CI prints that list.
 
+@RESULTS@
+
 ## 4 Tools
 
 The project needs these tools on the machine. The CI script checks for each
@@ -93,7 +100,8 @@ them, merges the parallel fingers of the bank's and varactor's devices
 for simulation (scripts/merge_devices.tcl, which also moves couplings
 under 0.1 fF to ground at both nets) and writes the stress probes from
 the netlists that the benches simulate. `make sim` runs the whole circuit
-at the typical corner and prints its figures. `make test` is what CI runs
+(the startup bench) once at the typical corner, about 5 CPU-min after
+the build, says so at its start and prints its figures. `make test` is what CI runs
 (`.ci/run`): it builds everything, runs the tcltest suite, runs
 `signoff run` on every configuration in signoff/, prints
 signoff/pending and then every failed item that no pending row holds
