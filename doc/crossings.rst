@@ -13,15 +13,14 @@ The locked corners tie slow process to cold and low supplies and fast
 process to hot and high supplies. The crossings below pair them the other
 ways that the operating range allows. Each block's shortest bench was run
 once at each of them by `make crossings` (crossings/sacvco_crossings.toml,
-kept outside signoff/ because CI runs every configuration there). The
-crossings were run twice, both times with the core, bank and varactor
-simulated from their extracted layouts and the other blocks from their
-schematics. The second run, on 2026-12-23 on the tree of commit 7ce9514
-(21:16 to 21:34 UTC on 8 cores), stands; section 4 keeps the first, on the
-tree of commit dae8f13, before the varactor's coupling MIMs grew from 6 to
-6.3 um (design failures, "Varactor span after extraction") and before the
-tank coil lost its K element (design failures, "ngspice heap crash in the
-tune loop").
+kept outside signoff/ because CI runs every configuration there), with the
+core, bank and varactor simulated from their extracted layouts and the
+other blocks from their schematics. The run that stands was made on
+2026-12-24 on the tree of commit ded0537, whose circuits and benches equal
+those of 3bc2ec3 (23:55 to 00:14 UTC, on six cores): frequencies read at
+trap with a 0.9 ps maximum step, the supplies fed through 1 nH and
+0.5 ohm, the block decap in place and vtune held at 0.45 vdd_logic
+between levels. Section 4 keeps a summary of the earlier runs.
 
 The table lists the crossings.
 
@@ -40,21 +39,21 @@ fast_slow_passives  ff       wcs       bcs      2.75, 1.32  85     (e)
 2 Results
 =========
 
-The first table gives the tune bench's figures at each crossing in the run
-on commit 7ce9514. Frequencies are in GHz, overlap in %, swing in mVpp,
-voltages in V.
+The first table gives the tune bench's figures at each crossing.
+Frequencies are in GHz, overlap in %, swing in mVpp, voltages in V; tail
+is the tail legs' smallest Vce over the settled windows.
 
-==================  ======  ======  =======  =====  =====  =====  =====  =====  ======  ======
-Crossing            f low   f high  Overlap  Swing  Vce    lv     A min  A max  Margin  t90 ns
-==================  ======  ======  =======  =====  =====  =====  =====  =====  ======  ======
-slow                11.17   13.84   38.7     436.5  1.343  1.218  0.345  0.464  1.298   12.5
-slow_hot            11.22   13.77   20.3     0.5    1.240  1.138  0.000  0.381  1.112   15.9
-fast_low            12.20   14.83   44.9     471.4  1.290  1.145  0.424  0.509  1.435   9.0
-typical_cold_high   11.64   14.36   42.9     521.3  1.453  1.354  0.448  0.533  1.543   7.0
-fast_cold           12.21   14.92   45.7     543.0  1.475  1.358  0.491  0.609  1.682   6.1
-slow_fast_passives  12.15   14.72   44.5     428.4  1.387  1.221  0.414  0.495  1.446   9.0
-fast_slow_passives  11.19   13.97   39.9     516.2  1.330  1.327  0.387  0.484  1.346   10.3
-==================  ======  ======  =======  =====  =====  =====  =====  =====  ======  ======
+==================  ======  ======  =======  =====  =====  =====  =====  =====  ======  ======  =====
+Crossing            f low   f high  Overlap  Swing  Vce    lv     A min  A max  Margin  t90 ns  Tail
+==================  ======  ======  =======  =====  =====  =====  =====  =====  ======  ======  =====
+slow                11.24   13.92   38.7     430.9  1.342  1.238  0.346  0.477  1.297   9.4     0.472
+slow_hot            none    none    none     0.0    1.468  1.161  0.000  0.397  1.111   1000    none
+fast_low            12.27   14.92   44.9     467.5  1.290  1.156  0.434  0.522  1.433   7.9     0.666
+typical_cold_high   11.71   14.45   42.6     515.9  1.452  1.345  0.459  0.536  1.542   6.1     0.938
+fast_cold           12.29   15.02   46.4     536.8  1.472  1.337  0.497  0.601  1.681   5.4     0.997
+slow_fast_passives  12.23   14.83   44.5     424.6  1.409  1.256  0.424  0.509  1.445   7.2     0.579
+fast_slow_passives  11.26   14.05   40.1     511.5  1.330  1.327  0.385  0.499  1.346   10.1    0.972
+==================  ======  ======  =======  =====  =====  =====  =====  =====  ======  ======  =====
 
 The second table gives the one-band oscillator's amplitude (band 7, mid
 vtune), the prescaler's divide ratio with the converter, and the output
@@ -63,110 +62,74 @@ buffer's swing into 100 ohm.
 ==================  ============  ===========  ============
 Crossing            One band, V   Prescaler    Buffer, mVpp
 ==================  ============  ===========  ============
-slow                0.405         64.04        506.5
-slow_hot            0.292         64.03        491.7
-fast_low            0.489         64.03        503.9
-typical_cold_high   0.510         64.02        544.3
-fast_cold           0.582         64.03        542.5
-slow_fast_passives  0.471         64.04        464.8
-fast_slow_passives  0.443         64.03        566.9
+slow                0.402         64.015       506.5
+slow_hot            0.306         64.013       491.7
+fast_low            0.484         64.015       503.9
+typical_cold_high   0.501         64.010       544.3
+fast_cold           0.563         64.012       542.5
+slow_fast_passives  0.472         64.014       464.8
+fast_slow_passives  0.435         64.019       566.9
 ==================  ============  ===========  ============
 
-The prescaler, the converter and the buffer work at every crossing, and
-coverage holds at every crossing, the tightest end being 13.77 GHz at
-slow_hot against 13.6 GHz.
+The prescaler, the converter and the buffer work at every crossing.
+Coverage holds at every crossing where every band reads, the tightest
+ends being 11.26 GHz at fast_slow_passives against 12.4 GHz and 13.92 GHz
+at slow against 13.6 GHz. The tail's smallest Vce is 0.472 V or more
+wherever the tail runs.
 
 3 Failures
 ==========
 
-**slow_hot.** The lowest bands still do not start within the run. The
-small-signal margin of bands 0 to 4 is 1.11 to 1.20; after the 22 ns
-transient band 0 has grown to 1 mV at mid vtune and band 2 to 9 mV, so the
-bench finds a swing of 0.5 mVpp and a smallest amplitude of 0.2 mV, and the
-overlap that those bands give is 20.3 %. The one-band oscillator reaches
-0.292 V in band 7. Hot silicon gives less gm for the same tail current and
-more on-resistance in the bank switches, and the low supply leaves the
-tank at about 190 ohm a side in band 0. More current in bands 0 to 3 is
-held back by the core's Vce when cold (1.475 V at fast_cold). A tail
-current that rises with temperature would serve both, and is not built.
-The case stays listed as crossing-slow_hot in signoff/pending. The tune
-bench of that run gave the bands that did not start a start-up time all
-the same, so the table's 15.9 ns is that of band 3; with the bench of
-commit 38c308b, which counts a band under 0.1 V as not started, `signoff
-sim crossings/sacvco_crossings.toml tune --corner slow_hot` of 2026-12-23
-reads bands 0 to 4 as not started and the worst start-up time as 1000 ns,
-its other figures unchanged.
+**slow_hot.** The lowest bands still do not start properly within the
+run. Band 0, with a small-signal margin of 1.111, does not start, so the
+bench gives it no frequency, a swing of 0, a start-up time of 1000 ns and
+no tail Vce, and the row figures that take every band (f low, f high,
+overlap, swing, tail) carry its sentinels. Bands 1, 2 and 4 start late
+(t90 of 14 to 18 ns) and are still growing at the high vtune level, whose
+window the bench refuses because its halves differ. The bands that read
+run from 11.33 GHz (band 1 at 0.1 V) to 13.87 GHz (band 15), mid-vtune
+amplitudes of 0.24 to 0.39 V, with the tail's Vce 0.593 to 0.617 V. The
+one-band oscillator reaches 0.306 V in band 7. Hot silicon gives less gm
+for the same tail current and more on-resistance in the bank switches,
+and the low supply leaves the tank at about 190 ohm a side in band 0.
+More current in bands 0 to 3 is held back by the core's Vce when cold
+(1.472 V at fast_cold). A tail current that rises with temperature would
+serve both, and is not built. The case stays listed as crossing-slow_hot.
+The Vce of 1.468 V is that of the buffer's emitter follower xbuf.xq2 in
+band 0, whose tank sits still at its operating point.
 
-**fast_cold and typical_cold_high.** The peak Vce is 1.475 V and 1.453 V,
+**fast_cold and typical_cold_high.** The peak Vce is 1.472 V and 1.452 V,
 under 1.5 V, and the rows vce_peak_cold_high and vce_peak_cold_high_whole
-hold both cases at every CI run. The sg13_lv peak is 1.358 V at fast_cold
-and 1.354 V at typical_cold_high, on the varactor pair in the worst bands
-(1.347 and 1.349 V in the first run, with 6.0 um coupling MIMs). The
-pair's gate sits one threshold above vmid, which is highest cold at the
-1.32 V logic supply, and takes the tank swing, largest there, through the
-coupling MIM (design failures, "Varactor sg13_lv stress cold at high
-supply"). No fix is built; the case is listed as
-crossing-cold_high_varactor. The amplitude window is missed as at the
-locked corners.
+hold both cases at every CI run. The sg13_lv peak is 1.337 V at fast_cold
+and 1.345 V at typical_cold_high, on the varactor pair (xosc.xvar.x0 and
+x6). The pair's gate sits one threshold above vmid and takes the tank
+swing, largest there, through the coupling MIM (design failures,
+"Varactor sg13_lv stress cold at high supply"). No fix is built; the case
+is listed as crossing-cold_high_varactor. The whole circuit at the same
+condition (row vce_peak_cold_high_whole) puts the largest sg13_lv stress
+on the converter, which runs on vdd, at its 1.32 V limit there; the case
+is listed as crossing-cold_high_converter with the figures of the CI run.
+The amplitude window is missed as at the locked corners.
 
-Since the varactor's gate bias moved from vdd to vcc (design failures,
-"Varactor gate bias pushed by the logic supply"), tune at -20 C with vcc
-2.75 V and vdd 1.32 V, which the CI runs for the row vce_peak_cold_high,
-gives 1.347 V at typical and 1.346 V at fast process (CI run of commit
-be7fc7a), still on the varactor pair. The crossings were not run again.
-The whole-circuit run at the same condition (row vce_peak_cold_high_whole)
-puts 1.330 V at typical and 1.327 V at fast process on the converter's
-sg13_lv device xcnv.xmn2, in the CI runs of commits b08f157 and be7fc7a.
-The converter runs on vdd, which is at its 1.32 V limit there. No fix is
-built, and the case is listed as crossing-cold_high_converter.
-
-**fast_slow_passives.** Every band ran. The sg13_lv peak is 1.327 V, the
-smallest amplitude 0.387 V and the margin 1.346, the causes of the listed
-rows lv_peak_tuning (a bank driver, as at the fast corner), amplitude_low
-and startup_margin. In the first run
-band 1 found no operating point at time zero; the second run differs from
-the first in the coil, now written without the K element whose setup
-corrupted ngspice's heap, and in the varactor's coupling MIMs, and band 1
-started there with a margin of 1.38. The row crossing-fast_slow_passives
-has left signoff/pending.
+**fast_slow_passives.** Every band ran. The sg13_lv peak is 1.327 V on a
+bank driver (xosc.xbank.x7), the smallest amplitude 0.385 V and the
+margin 1.346, the causes of the listed rows lv_peak_tuning (a bank driver,
+as at the fast corner), amplitude_low and startup_margin.
 
 The amplitude window and the start-up margin are missed at most crossings,
 as at the locked corners, and stay listed under their rows.
 
-4 First run
-===========
+4 Earlier runs
+==============
 
-The first run was made on 2026-12-23 on the tree of commit dae8f13, with
-6.0 um varactor coupling MIMs and the tank coil's K element. Its tune
-figures are these, in the units of section 2.
-
-==================  ======  ======  =======  =====  =====  =====  =====  =====  ======  ======
-Crossing            f low   f high  Overlap  Swing  Vce    lv     A min  A max  Margin  t90 ns
-==================  ======  ======  =======  =====  =====  =====  =====  =====  ======  ======
-slow                11.19   13.85   33.1     437.8  1.345  1.212  0.348  0.469  1.307   12.3
-slow_hot            11.21   13.78   4.1      0.7    1.242  1.134  0.000  0.386  1.118   15.9
-fast_low            12.23   14.84   39.1     473.1  1.293  1.138  0.429  0.514  1.446   9.1
-typical_cold_high   11.66   14.37   36.8     522.9  1.455  1.347  0.452  0.538  1.556   6.9
-fast_cold           12.23   14.93   40.2     544.7  1.477  1.349  0.495  0.614  1.698   6.0
-slow_fast_passives  12.17   14.73   38.5     430.3  1.387  1.214  0.418  0.500  1.457   8.8
-fast_slow_passives  11.21   13.97   none     none   1.332  1.327  none   0.489  1.356   none
-==================  ======  ======  =======  =====  =====  =====  =====  =====  ======  ======
-
-Its one-band, prescaler and buffer figures are these.
-
-==================  ============  ===========  ============
-Crossing            One band, V   Prescaler    Buffer, mVpp
-==================  ============  ===========  ============
-slow                0.408         64.04        506.5
-slow_hot            0.300         64.03        491.7
-fast_low            0.494         64.03        503.9
-typical_cold_high   0.514         64.02        544.3
-fast_cold           0.585         64.03        542.5
-slow_fast_passives  0.475         64.04        464.8
-fast_slow_passives  0.447         64.03        566.9
-==================  ============  ===========  ============
-
-In that run band 1 of fast_slow_passives found no operating point at time
-zero, so its overlap, swing and start-up were not measured (the other
-fifteen bands ran, band 0 from 11.21 GHz with a margin of 1.36), and
-slow_hot's lowest bands barely started (overlap 4.1 %, swing 0.7 mVpp).
+Two earlier runs were made on 2026-12-23, on the trees of commits
+dae8f13 and 7ce9514, at gear with a 2 ps maximum step and with
+ideal supplies at the pins. Their frequencies read 0.6 to 1.1 % low
+(design failures, "Trap at 1 ps not converged at the top of the range")
+and none of their figures stands. The first, with 6.0 um varactor
+coupling MIMs and the tank coil's K element, found no operating point at
+time zero for band 1 of fast_slow_passives; the coil without the K
+element cured it (design failures, "ngspice heap crash in the tune
+loop"). At slow_hot bands 0 to 4 barely started or did not start in
+either, with overlaps of 4.1 and 20.3 %. At fast_cold the sg13_lv peak on the varactor
+pair was 1.349 to 1.358 V, and the one-band amplitude 0.582 to 0.585 V.

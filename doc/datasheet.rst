@@ -133,8 +133,8 @@ fast      ff       2.75 V  1.32 V  85 C    bcs
 
 The tables below give every row at each corner with its limit, the margin
 at the worst corner (negative where the row is missed) and the source of
-its figures. They are generated from the sign-off values of the CI run of 2026-12-24 on commit 65dc852 and
-included here. Source (1) means that the core, the bank and the varactor
+its figures. They are generated from the sign-off values of the CI run of
+2026-12-24 on commit ded0537, pinned to two cores, and included here. Source (1) means that the core, the bank and the varactor
 are simulated from their extracted layouts (capacitance only) and the
 tail, bias, coil, buffer and prescaler from their schematics with
 estimated wire loads. A missed row is listed in the pending list with its
@@ -143,10 +143,10 @@ reason and best figure.
 .. include:: datasheet_rows.rst
 
 The four planted faults are caught in the same run. Cf1 and Cf2 exchanged
-in the core take the one-band amplitude to 0.194 to 0.249 V
+in the core take the one-band amplitude to 0.196 to 0.252 V
 (one_band_amplitude_low). One Cf2 drawn at another size fails the core's
 LVS. Bank bit 3 drawn and written with four units instead of eight takes
-the calibration error to 5.56 band steps at the fast corner
+the calibration error to 6.19 band steps at the fast corner
 (model_calibration). A search that keeps a bit when the count is above
 the target fails the logic bench.
 
@@ -155,12 +155,19 @@ the target fails the logic bench.
 
 The phase noise at 1 MHz offset is an estimate. ngspice has no periodic
 noise analysis, so the estimator builds the impulse sensitivity function
-(ISF) of the tank node tp from charge injections at 32 phases of a settled
-transient and weights each device's white-noise density from .noise by
-its noise-modulating function. Sources shared by both halves give nothing
-in the differential .noise, so their densities at 1 MHz are multiplied by
-the measured pushing and added as a frequency-modulation term. Each figure
-below is normalised to 13 GHz and comes from the CI run of 2026-12-24 on commit 65dc852.
+(ISF) of the tank node tp from charge injections at 32 phases, (k + 0.5)
+of a 32nd of a period, into a settled transient, and weights each device's
+white-noise density from .noise by its noise-modulating function. A short
+reference run gives the period, the amplitude and the node capacitance
+from which the injections are planned, and the injections run in sequence
+in one transient for each node that carries part of the 95 % of the
+.noise output. Every transient runs at trap with a 1 ps maximum step
+through the supply feed, with seeded start-up noise for its first 5 ns.
+Sources shared by both halves give nothing in the differential .noise, so
+their densities at 1 MHz are multiplied by the measured pushing and added
+as a frequency-modulation term (section 6). Each figure below is
+normalised to 13 GHz and comes from the CI run of 2026-12-24 on commit
+ded0537, pinned to two cores.
 
 The estimate at each corner is given below, in the band and at the vtune
 nearest 13 GHz that the bench finds at that corner.
@@ -169,18 +176,17 @@ nearest 13 GHz that the bench finds at that corner.
 Corner    Band  vtune      Carrier   ISF part  Low-frequency  Estimate
                 (V)        (GHz)     (dBc/Hz)  (dBc/Hz)       (dBc/Hz)
 ========  ====  =========  ========  ========  =============  ========
-typical   8     0.742      13.023    -102.50   -115.64        -102.29
-slow      11    0.538      12.999    -102.79   -108.56        -101.77
-fast      5     0.600      12.988    -104.11   -108.06        -102.64
+typical   8     0.679      13.022    -102.84   -111.61        -102.30
+slow      11    0.505      12.998    -103.39   -108.38        -102.19
+fast      5     0.551      12.981    -104.66   -106.97        -102.65
 ========  ====  =========  ========  ========  =============  ========
 
-The two core transistors' shot noise gives 74 to 84 % of the ISF part,
-the coil's loss resistance 9 to 12 % and the 80 rppd resistors 3.9 to
-5.0 %. The low-frequency term is led by the varactor's gate bias vg and by
-vtune's 1 kohm source, because the slow and fast corners settle at 13 GHz
-where the tuning gain is highest. The tail reference vbt gives -127 to
--118 dBc/Hz, 15 dB or more under the estimate, so it is not filtered. The ISF
-at tp is shown below at the three corners.
+The two core transistors' shot noise gives 71 to 81 % of the ISF part
+(fast to slow), the coil's loss resistance 9.8 to 13.8 % and the 85 rppd
+resistors 4.3 to 5.5 %. The low-frequency term is led by the varactor's
+gate bias vg and by vtune's 1 kohm source, and at the fast corner by the
+tail reference vbt, where the tail current pushes most. The ISF at tp is
+shown below at the three corners.
 
 .. image:: plots/isf_corners.png
 
@@ -191,27 +197,26 @@ The pnoise bench steps the shared sources one after another in one
 transient. Each stays on once stepped, and each window's increment of the
 frequency shift is read over its last 1.5 ns against an undisturbed run
 with the same start-up noise. The bench feeds vcc and vdd from ideal
-sources through the supply feed (0.5 ohm and 1 nH) and steps each source
-by 5 mV. A pin's density is then that of the feed's resistance and of the
-circuit's own currents in it. The noise of the supplies themselves is not
-part of the estimate. A supply with a noise density S (V^2/Hz) at offset
-fm adds K^2 S / (2 fm^2) to the phase noise, with K the pushing in Hz/V.
-The first table gives the pushing at each corner, in the band and at the
-vtune of section 5, with each source's density at 1 MHz. The tables come
-from the CI run named in section 5, in which vcc and vdd were ideal
-sources at the pins, so only their pushing is given.
+sources through the supply feed (0.5 ohm and 1 nH) and steps each ideal
+source by 5 mV. A supply's density is then that of the feed's resistance
+and of the circuit's own noise currents in it; the noise of the supplies
+themselves is not part of the estimate. A supply with a noise density S
+(V^2/Hz) at offset fm adds K^2 S / (2 fm^2) to the phase noise, with K
+the pushing in Hz/V. The first table gives the pushing at each corner, in
+the band and at the vtune of section 5, with each source's density at
+1 MHz, from the CI run named there.
 
 =====================  ==============  ==============  ==============  ====================
 Source                 Typical         Slow            Fast            Density at 1 MHz
 =====================  ==============  ==============  ==============  ====================
-Tail current (MHz/mA)  -6.08           -11.56          16.90           pushing only
-vtune (MHz/V)          315.1           779.5           683.9           3.7 to 4.5 nV/rtHz
-vcc (MHz/V)            -56.1           -159.4          -130.7          ideal in the bench
-vdd (MHz/V)            -31.6           -58.0           -24.0           ideal in the bench
-vbt, tail reference    -36.0           -64.7           118.9           15 to 18 nV/rtHz
-vbc, MOS tail gate     -15.9           -33.4           90.4            11 to 13 nV/rtHz
-vb, core base          -11.2           -12.4           -11.1           6.6 to 6.7 nV/rtHz
-vg, varactor gate      -290.1          -709.1          -611.2          6.0 to 6.8 nV/rtHz
+Tail current (MHz/mA)  2.56            3.72            33.06           pushing only
+vtune (MHz/V)          533.2           826.3           637.1           3.7 to 4.4 nV/rtHz
+vcc (MHz/V)            -98.9           -151.9          -118.9          0.11 to 0.13 nV/rtHz
+vdd (MHz/V)            -26.7           -23.3           -11.3           0.08 to 0.10 nV/rtHz
+vbt, tail reference    12.1            14.1            228.0           15 to 18 nV/rtHz
+vbc, MOS tail gate     5.4             9.4             170.9           11 to 13 nV/rtHz
+vb, core base          -11.3           -11.2           -8.6            6.6 to 6.7 nV/rtHz
+vg, varactor gate      -472.8          -740.4          -572.3          6.0 to 6.8 nV/rtHz
 =====================  ==============  ==============  ==============  ====================
 
 The levels that these densities give at 1 MHz are below.
@@ -219,16 +224,19 @@ The levels that these densities give at 1 MHz are below.
 =====================  ========  ========  ========
 Source (dBc/Hz)        Typical   Slow      Fast
 =====================  ========  ========  ========
-vtune                  -120.85   -113.72   -113.35
-vg                     -117.69   -110.50   -110.61
-vbt                    -127.38   -121.52   -117.91
-vbc                    -137.46   -131.78   -121.54
-vb                     -145.63   -144.61   -145.66
-Sum                    -115.64   -108.56   -108.06
+vtune                  -116.28   -113.21   -113.96
+vg                     -113.45   -110.13   -111.18
+vbt                    -136.84   -134.75   -112.26
+vbc                    -146.77   -142.80   -116.00
+vb                     -145.55   -145.48   -147.86
+vcc                    -162.01   -158.77   -159.42
+vdd                    -175.30   -177.21   -182.03
+Sum                    -111.61   -108.38   -106.97
 =====================  ========  ========  ========
 
-The logic supply pushes 0.04 to 0.10 of the vtune gain. The node rows are
-in MHz/V.
+The logic supply pushes 0.02 to 0.05 of the vtune gain. The node rows are
+in MHz/V. A supply noise of 10 nV/rtHz at 1 MHz on vcc would add
+-123 to -119 dBc/Hz.
 
 7 Calibration
 =============
@@ -285,22 +293,32 @@ distance of the chosen band at 0.45 vdd from the target, in local band
 steps, and a target is out of reach when the chosen band cannot reach it
 with vtune from 0.1 V to vdd - 0.1 V. The model is then compared with
 fresh transistor runs at vtune 0.35 V and 0.85 V in bands 2, 7 and 12,
-which the table never used. Figures are from @CIRUN@.
+which the table never used. Figures are from the CI run of 2026-12-24 on
+commit ded0537, pinned to two cores.
 
-The calibration results at each corner are these.
+The calibration results at each corner are these. The reach past a tie is
+how far, with vtune from 0.1 V to vdd - 0.1 V, the lower band of two
+adjacent bands reaches above their tie at the hold level and the upper
+band below it, the least over all pairs.
 
-================================  ==========  ==========  ==========  ==========
-Figure                            Typical     Slow        Fast        Limit
-================================  ==========  ==========  ==========  ==========
-Worst error (band steps)          0.474       0.506       0.416       1.0
-Targets out of vtune reach        0           0           0           0
-Model against transistors (%)     0.685       0.700       0.523       1.0
-Bands chosen, 12.4 to 13.6 GHz    5 to 12     8 to 15     1 to 9
-Longest search (us)               26.9        26.9        33.6
-================================  ==========  ==========  ==========  ==========
+==================================  ==========  ==========  ==========  ==========
+Figure                              Typical     Slow        Fast        Limit
+==================================  ==========  ==========  ==========  ==========
+Worst error, eight targets (steps)  0.463       0.531       0.488       1.0
+Targets out of vtune reach          0           0           0           0
+Worst error, grid of 121 (steps)    0.516       0.518       0.538       1.0
+Grid targets out of vtune reach     0           0           0           0
+Model against transistors (%)       0.516       0.554       0.771       1.0
+Hold level 0.45 vdd (V)             0.540       0.486       0.594
+Reach past a tie, up/down (MHz)     54/49       29/64       88/28
+Bands chosen, eight targets         4 to 12     8 to 14     0 to 9
+Longest search (us)                 26.9        26.9        33.6
+==================================  ==========  ==========  ==========  ==========
 
-At the fast corner the bands chosen are 1, 2, 4, 5, 6, 7, 8 and 9, and the
-12.4 GHz target ends at band 1 after a fifth window.
+At the fast corner the bands chosen are 0, 2, 3, 4, 6, 7, 8 and 9, and the
+12.4 GHz target ends at band 0 after a fifth window. At the slow corner the
+targets of 12.914 and 13.086 GHz both end in band 11, which reaches the
+second at vtune 0.814 V.
 
 
 7.3 Logic and implementation
@@ -318,7 +336,7 @@ The stock OpenROAD flow for ihp-sg13g2 places and routes sacvco_cal with
 clk_ref at 156.25 MHz and div_clk at 235 MHz (the fast corner's highest
 frequency over 64), the two clocks in asynchronous groups and rst_n as a
 false path. Each corner is timed in its own session with a 5 % derate.
-The results, from the CI run of 2026-12-24 on commit 65dc852 on the routed layout, are these.
+The results, from the CI run of section 7.2 on the routed layout, are these.
 
 ================================  ========================================
 Figure                            Value
@@ -343,22 +361,22 @@ results, all met.
 
 The crossings of process, supply and temperature that the locked corners
 do not tie together are run outside CI and recorded in the sacvco
-crossings document, sections 2 and 3. Three cases are unmet and listed.
-At slow process, 85 C and low supplies
-bands 0 to 4 do not start, because the tail current does not rise with
+crossings document, sections 2 and 3 (`make crossings` on the tree of
+commit ded0537, whose circuits equal 3bc2ec3). Three cases are unmet and
+listed. At slow process, 85 C and low supplies band 0 does not start and
+bands 1, 2 and 4 start late, because the tail current does not rise with
 temperature. At -20 C with vcc 2.75 V and vdd 1.32 V the varactor pair's
-sg13_lv stress reaches 1.347 V (typical process) and 1.346 V (fast), and
-a converter device in the whole circuit 1.330 V and 1.327 V, against
-1.32 V (tune and startup at that condition for the rows
-vce_peak_cold_high and vce_peak_cold_high_whole, CI run of commit
-65dc852).
+sg13_lv stress reaches 1.345 V (typical process) and 1.337 V (fast), and
+in the whole circuit a converter device on vdd exceeds 1.32 V (row
+vce_peak_cold_high_whole; 1.330 V at typical and 1.326 V at fast process
+on xcnv.xmn2 in the CI run of section 4).
 
 9 Layout
 ========
 
 The core, the bank and the varactor are drawn by Magic Tcl scripts from
 the kit's device generators. Sizes and areas are those of the layouts that
-the CI run of commit 65dc852 built. Each is mirror-symmetric about its vertical
+the CI run of commit ded0537 built. Each is mirror-symmetric about its vertical
 axis, has no DRC error and matches its schematic in LVS. The coil, tail,
 bias, buffer, prescaler, converter and decoupling are not drawn. The
 decoupling's 30 units of four 30 x 30 um MIMs hold some 108,000 um2 of
@@ -410,7 +428,8 @@ The figures hold within these limits.
 =========
 
 The tuning of the sixteen bands at the three corners and the start-up of
-the whole circuit at the typical corner are shown below, from the CI run of 2026-12-24 on commit 65dc852.
+the whole circuit at the typical corner are shown below, from the CI run
+of section 4.
 
 .. image:: plots/tune_corners.png
 

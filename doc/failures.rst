@@ -569,3 +569,20 @@ against a budget of 40 (commit 1832d5d), and startup 4.7, 4.9 and
 4.7 min and 5.2 and 5.4 min cold, against 6 a run (commit e457de6). tune stays over its budget
 by some 5 %: the settled windows, the vtune steps between them and the
 start-up of the slow corner's low bands, up to 11.5 ns, take the rest.
+
+**tune over its budget in the two-core CI.** In the CI run pinned to two
+cores (commit ded0537) tune's five runs took 52.0 min against 40, 9.6 to
+10.8 min a run where the signoff sim runs of commit 1832d5d had taken
+7.7 to 8.9 alone on a core. The cause of the difference is not
+established: the first two runs shared the cores with the tcltest suite,
+and the cold runs ran while other jobs loaded the machine's other cores.
+No fix is built; the whole CI stays at 158.1 CPU-min, under the plan's
+170, and tune's overshoot is listed as runtime-tune.
+
+**Datasheet ISF plot no longer read the estimator.** `make plots` stopped
+with "has no ISF line" on the CI run of commit ded0537: the estimator now
+prints its ISF as 'ISF at tp, phases (k + 0.5)/32, ...', at the middle of
+each slot, and scripts/plots.tcl still looked for the older line with
+phases k/32. The script now reads the new line, checks that it has as
+many values as phases, places each value at (k + 0.5)/32 of a period and
+deletes its data file when it fails.

@@ -119,15 +119,27 @@ proc isf_plot {spec png} {
     set channel [open $data w]
     foreach corner $corners {
         set log [file join $spec pnoise $corner command.log]
-        if {![regexp -line {^estimate: ISF at tp ((?:\s*-?[0-9.]+)+)\s*$} [read_file $log] -> values]} {
+        # The estimator prints the ISF at phases (k + 0.5)/N of a period.
+        if {![regexp -line {^estimate: ISF at tp, phases \(k \+ 0\.5\)/([0-9]+), ((?:\s*-?[0-9.]+)+)\s*$} \
+                [read_file $log] -> slots values]} {
             close $channel
+            file delete $data
             error "$log has no ISF line"
         }
         set points [regexp -all -inline {\S+} $values]
         set count [llength $points]
-        for {set index 0} {$index <= $count} {incr index} {
-            puts $channel "[expr {360.0 * $index / $count}] [lindex $points [expr {$index % $count}]]"
+        if {$count != $slots} {
+            close $channel
+            file delete $data
+            error "$log gives $count ISF values for $slots phases"
         }
+        # One point before the first phase and one after the last, wrapped,
+        # so that the curve spans 0 to 360 degrees.
+        puts $channel "[expr {360.0 * -0.5 / $count}] [lindex $points end]"
+        for {set index 0} {$index < $count} {incr index} {
+            puts $channel "[expr {360.0 * ($index + 0.5) / $count}] [lindex $points $index]"
+        }
+        puts $channel "[expr {360.0 * ($count + 0.5) / $count}] [lindex $points 0]"
         puts $channel "\n"
     }
     close $channel
