@@ -86,7 +86,10 @@ bench gives it no frequency, a swing of 0, a start-up time of 1000 ns and
 no tail Vce, and the row figures that take every band (f low, f high,
 overlap, swing, tail) carry its sentinels. Bands 1, 2 and 4 start late
 (t90 of 14 to 18 ns) and are still growing at the high vtune level, whose
-window the bench refuses because its halves differ. The bands that read
+window the bench refuses because its halves differ. tune gives no
+frequency for a refused window, which fails coverage and overlap, but
+still counts its amplitude, swing and tail Vce, so the A max and Vce
+columns at slow_hot take in those still-growing windows. The bands that read
 run from 11.33 GHz (band 1 at 0.1 V) to 13.87 GHz (band 15), mid-vtune
 amplitudes of 0.24 to 0.39 V, with the tail's Vce 0.593 to 0.617 V. The
 one-band oscillator reaches 0.306 V in band 7. Hot silicon gives less gm

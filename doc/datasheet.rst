@@ -155,14 +155,17 @@ the target fails the logic bench.
 
 The phase noise at 1 MHz offset is an estimate. ngspice has no periodic
 noise analysis, so the estimator builds the impulse sensitivity function
-(ISF) of the tank node tp from charge injections at 32 phases, (k + 0.5)
-of a 32nd of a period, into a settled transient, and weights each device's
-white-noise density from .noise by its noise-modulating function. A short
-reference run gives the period, the amplitude and the node capacitance
-from which the injections are planned, and the injections run in sequence
-in one transient for each node that carries part of the 95 % of the
-.noise output. Every transient runs at trap with a 1 ps maximum step
-through the supply feed, with seeded start-up noise for its first 5 ns.
+(ISF) of the tank node tp from charge injections at tp at 32 phases,
+(k + 0.5) of a 32nd of a period, ten periods apart in one settled
+transient, each read against an undisturbed run with the same start-up
+noise. Two more injections check the result: half the charge at tp, and
+the full charge at tn half a period later. A short reference run gives
+the period, the amplitude and the node capacitance from which the
+injections are planned. Each device's white-noise density from .noise is
+weighted by its noise-modulating function, and the devices that carry
+95 % of the .noise output are named in the log. Every transient runs at
+trap with a 1 ps maximum step through the supply feed, with seeded
+start-up noise for its first 5 ns.
 Sources shared by both halves give nothing in the differential .noise, so
 their densities at 1 MHz are multiplied by the measured pushing and added
 as a frequency-modulation term (section 6). Each figure below is
@@ -184,8 +187,9 @@ fast      5     0.551      12.981    -104.66   -106.97        -102.65
 The two core transistors' shot noise gives 71 to 81 % of the ISF part
 (fast to slow), the coil's loss resistance 9.8 to 13.8 % and the 85 rppd
 resistors 4.3 to 5.5 %. The low-frequency term is led by the varactor's
-gate bias vg and by vtune's 1 kohm source, and at the fast corner by the
-tail reference vbt, where the tail current pushes most. The ISF at tp is
+gate bias vg and by vtune's 1 kohm source; at the fast corner, where the
+tail current pushes most, the tail reference vbt comes between them
+(section 6). The ISF at tp is
 shown below at the three corners.
 
 .. image:: plots/isf_corners.png
@@ -415,9 +419,14 @@ The figures hold within these limits.
 - The supplies reach the macro through a model of the package feed, 1 nH
   and 0.5 ohm from an ideal source; no bench models the bond wires'
   mutual coupling or the supply's own noise.
-- Frequencies are read at trap with a 0.9 ps maximum step (1 ps in the
-  phase-noise bench, which reads no row's frequency but its carrier),
-  where halving the step moves the highest frequency by under 0.05 %.
+- Frequencies are read at trap with a 0.9 ps maximum step, where halving
+  the step moves the highest frequency by under 0.05 % (step bench). The
+  phase-noise bench runs at 1 ps and reads no row's frequency, only its
+  carrier near 13 GHz; at 1 ps band 15 at vdd_logic - 0.1 V moved by
+  0.048 to 0.057 % when the step was halved (step bench of commit
+  4ffd5b7 run at 1 ps, design failures, section 8), and since the error
+  goes as the square of the frequency, that scales to some 0.043 % at
+  13 GHz, not run.
 - Calibration over five windows (34 us) runs only in the model. The whole
   circuit runs 45 ns with the counter in d_cosim, counting from 12 to
   32 ns.

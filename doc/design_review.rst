@@ -397,4 +397,4 @@ another run is named.
        varactor's gate bias at every corner (design failures, "A target
        near a tie could end in a band that cannot reach it").
      - Project rows model_grid_calibration and model_grid_unreached over
-       121 targets every 10 MHz from 12.4 to 13.6 GHz. Met: the worst error is 0.516, 0.518 and 0.538 local band steps at the typical, slow and fast corners, and no target is out of reach. At the hold level a band reaches 29 to 88 MHz past a tie upward and 27 to 64 MHz downward. The locked row over eight targets gives 0.463, 0.531 and 0.488 steps.
+       121 targets every 10 MHz from 12.4 to 13.6 GHz. Met: the worst error is 0.516, 0.518 and 0.538 local band steps at the typical, slow and fast corners, and no target is out of reach. At the hold level a band reaches 29 to 88 MHz past a tie upward and 28 to 64 MHz downward. The locked row over eight targets gives 0.463, 0.531 and 0.488 steps.
