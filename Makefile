@@ -61,12 +61,12 @@ $(COSIM): rtl/cal_counter.sv benches/cal_counter_cosim.sv
 $(PROBES) &: scripts/probes.tcl $(NETLISTS)
 	mkdir -p $(BUILD)/probes
 	tclsh scripts/probes.tcl -from 20n -to 45n -lvfrom 0 $(BUILD)/probes/startup \
-	    "xdut vcc vdd 0 iref vtune b3 b2 b1 b0 outp outn div_out sacvco" $(NETLISTS)
+	    "xdut vcc vdd 0 iref vtune vhold b3 b2 b1 b0 outp outn div_out sacvco" $(NETLISTS)
 
 $(TUNE) &: scripts/probes.tcl $(NETLISTS) benches/tune_dut.spice
 	mkdir -p $(BUILD)/probes
 	tclsh scripts/probes.tcl -from '$$&probe_from' -to '$$&probe_to' -lvfrom 1p $(BUILD)/probes/tune \
-	    "xdut tp tn outp outn vcc vdd 0 iref vtune band3 band2 band1 band0 vbn tune_dut" \
+	    "xdut tp tn outp outn vcc vdd 0 iref vtune vhold band3 band2 band1 band0 vbn tune_dut" \
 	    $(NETLISTS) benches/tune_dut.spice
 
 # whole circuit at the typical corner alone

@@ -36,7 +36,7 @@ Vtn     vtunes  0       dc {vtune_level} PWL(0 0 1n {vtune_level})
 Rtn     vtunes  vtune   1k
 
 * ------------------------------------------------------------ oscillator
-Xosc    tp tn vcc vdd 0 iref vtune band3 band2 band1 band0 vbn vco_osc
+Xosc    tp tn vcc vdd 0 iref vtune vhold band3 band2 band1 band0 vbn vco_osc
 
 * tank loads, per side: buffer input 4.6 fF and prescaler input 3.3 fF
 * (small-signal at 13 GHz, typical corner) and 6 fF of top-level wiring

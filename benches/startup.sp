@@ -36,10 +36,13 @@ Xbuf0   b0 band_high vdd 0 sg13g2_buf_1
 * ------------------------------------------------------------------
 * macro and its loads
 * ------------------------------------------------------------------
-Xdut vcc vdd 0 iref vtune b3 b2 b1 b0 outp outn div_out sacvco
+Xdut vcc vdd 0 iref vtune vhold b3 b2 b1 b0 outp outn div_out sacvco
 
 * 100 ohm differential receiver off chip
 Rload   outp outn 100
+
+* input of the PLL's hold buffer on vhold
+Chold   vhold 0 50f
 
 * ------------------------------------------------------------------
 * start-up noise

@@ -34,7 +34,7 @@ Rtn     vtunes  vtune   1k
 * ------------------------------------------------------------------
 * oscillator and its loads
 * ------------------------------------------------------------------
-Xosc    tp tn vcc vdd 0 iref vtune band3 band2 band1 band0 vbn  vco_osc
+Xosc    tp tn vcc vdd 0 iref vtune vhold band3 band2 band1 band0 vbn  vco_osc
 
 * buffer and prescaler inputs with their wiring, as in the one-band bench
 XLp     tp      0       cparasitic c=14f

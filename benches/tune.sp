@@ -23,7 +23,7 @@
 * oscillator and its loads
 * ------------------------------------------------------------------
 
-Xdut    tp tn outp outn vcc vdd 0 iref vtune band3 band2 band1 band0 vbn  tune_dut
+Xdut    tp tn outp outn vcc vdd 0 iref vtune vhold band3 band2 band1 band0 vbn  tune_dut
 
 * 100 ohm differential receiver
 Rload   outp    outn    100

@@ -11,8 +11,8 @@
 * prescaler input, and its 14 npn13G2 and 4 MOS took a fifth of each
 * run. The startup bench runs every stage.
 
-.subckt tune_dut tp tn outp outn vcc vdd gnd iref vtune band3 band2 band1 band0 vbn
-Xosc    tp tn vcc vdd gnd iref vtune band3 band2 band1 band0 vbn  vco_osc
+.subckt tune_dut tp tn outp outn vcc vdd gnd iref vtune vhold band3 band2 band1 band0 vbn
+Xosc    tp tn vcc vdd gnd iref vtune vhold band3 band2 band1 band0 vbn  vco_osc
 Xbuf    tp tn outp outn vbn vcc gnd                          out_buffer
 Xinput  tp tn clockp clockn vbn vcc gnd                      prescaler_input
 

@@ -28,7 +28,7 @@ Lbn     vcc     bn      1
 * ------------------------------------------------------------------
 * varactor and one bank unit
 * ------------------------------------------------------------------
-Xvar    tp tn vtune vcc 0                       varactor
+Xvar    tp tn vtune vhold vcc 0                 varactor
 Xunit   bp bn gate level 0                      cap_bank_unit
 
 Vgate   gates   0       dc 0

@@ -2,10 +2,10 @@
 * sacvco.spice  13 GHz LC VCO macro, top level
 * ------------------------------------------------------------------
 
-.subckt sacvco vcc vdd gnd iref vtune band3 band2 band1 band0 outp outn div_out
+.subckt sacvco vcc vdd gnd iref vtune vhold band3 band2 band1 band0 outp outn div_out
 
 * oscillator and bias
-Xosc    tp tn vcc vdd gnd iref vtune band3 band2 band1 band0 vbn  vco_osc
+Xosc    tp tn vcc vdd gnd iref vtune vhold band3 band2 band1 band0 vbn  vco_osc
 
 * output buffer into 100 ohm
 Xbuf    tp tn outp outn vbn vcc gnd                         out_buffer

@@ -43,7 +43,7 @@ The signal path is shown below.
                  vcc --8 ohm-- tank_coil (2 x 0.215 nH, k 0.5, Q 12)
                                    |
      band[3:0] -- cap_bank [drawn] +- tp/tn -- vco_core [drawn] (Q1/Q2, Cf1, Cf2)
-     vtune ----- varactor [drawn] -+               |
+     vtune/vhold varactor [drawn] -+               |
                                    |           vco_tail (legs on band3, band2)
                                    |               |
                                    |           bias <- iref
@@ -70,13 +70,17 @@ vdd                      supply     1.2 V        Logic supply, converter and ban
 gnd                      ground                  Common ground and substrate
 iref                     input                   100 uA reference current pushed in
 vtune                    input      0 to vdd     Fine tune, frequency rises with voltage
+vhold                    output     analog       Level at which vtune is held while busy
 band3 band2 band1 band0  input      1.2 V CMOS   Coarse band, code 0 is the lowest frequency
 outp outn                output     CML          Differential output into 100 ohm
 div_out                  output     1.2 V CMOS   Prescaler output at f/64
 =======================  =========  ===========  =============================================
 
 A bank bit at 0 switches its capacitor in, so the frequency rises with the
-band code.
+band code. vtune must be held within 10 mV of vhold while busy is high, so
+that the chosen band can reach its target with vtune anywhere from 0.1 V
+to vdd - 0.1 V. vhold has an output resistance of about 2.4 kohm and may
+be loaded by at most 1 uA.
 
 2.3 Calibration logic
 ---------------------
@@ -96,9 +100,6 @@ count[11:0]   output     clk_ref   Last count read back
 busy          output     clk_ref   Search in progress
 done          output     clk_ref   Search finished, band holds the result
 ============  =========  ========  ==========================================
-
-vtune must be held at 0.45 vdd while busy is high, so that the chosen band
-can reach its target with vtune anywhere from 0.1 V to vdd - 0.1 V.
 
 3 Operating conditions
 ======================
@@ -275,8 +276,14 @@ Four windows, no fifth                        4197 (26.9 us)
 Five windows, result band 0                   5247 (33.6 us)
 ============================================  =================
 
-vtune must be held at 0.45 vdd while busy is high. The search in the model
-for a target of 12.91 GHz at the typical corner is shown below.
+While busy is high vtune must be held within 10 mV of vhold. Two copies
+of a varactor pair device, diode-connected from the pair's gate bias at
+about 10 uA each, set vhold one pair threshold below that bias, where the
+pair's large-signal C-V step is centred. vhold therefore follows the
+middle of every band's fine-tune span as vcc, process and temperature
+move it, and the logic supply, which moves only the ends of the vtune
+range, does not move it. The search in the model for a target of
+12.91 GHz at the typical corner is shown below.
 
 .. image:: plots/calibration_search.png
 
@@ -287,13 +294,13 @@ The model bench runs every band on the oscillator (the extracted core,
 bank and varactor, fed through the supply model and the decoupling) with
 the buffer and prescaler inputs as 14 fF a side, at trap with a 0.9 ps
 maximum step, the step at which the step bench holds the frequency to
-0.05 %. Each band starts at the hold level 0.45 vdd, steps to 0.1 V and
-then to vdd - 0.1 V, and each level is read over 12 cycles whose two
+0.05 %. Each band starts at vhold, read from an operating point of the
+same circuit, steps to 0.1 V and then to vdd - 0.1 V, and each level is read over 12 cycles whose two
 halves must agree. The bench writes the table of the real-number model
 and calibrates in Icarus with sacvco_cal eight targets evenly spaced from
 12.4 to 13.6 GHz (the specification's row) and a grid of 121 targets
 every 10 MHz over the same range (the project's rows). The error is the
-distance of the chosen band at 0.45 vdd from the target, in local band
+distance of the chosen band at vhold from the target, in local band
 steps, and a target is out of reach when the chosen band cannot reach it
 with vtune from 0.1 V to vdd - 0.1 V. The model is then compared with
 fresh transistor runs at vtune 0.35 V and 0.85 V in bands 2, 7 and 12,
@@ -381,7 +388,8 @@ on xcnv.xmn2 in the CI run of section 4).
 The core, the bank and the varactor are drawn by Magic Tcl scripts from
 the kit's device generators. Sizes and areas are those of the layouts that
 the CI run of commit ded0537 built. Each is mirror-symmetric about its vertical
-axis, has no DRC error and matches its schematic in LVS. The coil, tail,
+axis, except for the wiring at the heads of the varactor's hold string, has
+no DRC error and matches its schematic in LVS. The coil, tail,
 bias, buffer, prescaler, converter and decoupling are not drawn. The
 decoupling's 30 units of four 30 x 30 um MIMs hold some 108,000 um2 of
 MIM, which will set much of the macro's area; drawn under the supply
@@ -392,7 +400,7 @@ Block       Size (um)       Area (um2)  Content
 ==========  ==============  ==========  ==========================================
 vco_core    57.6 x 49.5     2851        Q1, Q2 npn13G2, Cf1, Cf2, base bypass
 cap_bank    49.2 x 194.1    9545        15 unit cells and 2 dummies, drivers, dividers
-varactor    44.4 x 102.3    4546        MOS pair, coupling MIMs, gate bias from vcc
+varactor    44.4 x 102.3    4546        MOS pair, coupling MIMs, gate bias, hold replicas
 ==========  ==============  ==========  ==========================================
 
 .. image:: plots/vco_core_layout.png

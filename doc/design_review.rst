@@ -140,7 +140,7 @@ maximum step and fed through the supply model. "Listed" means that the row is on
      - vtune held at vdd/2 while busy is high, and the chosen band must
        reach each target with vtune between 0.1 V and vdd - 0.1 V.
      - model bench, which holds vtune at the hold level while busy is high
-       (0.45 vdd since finding 31) and counts the targets that the chosen
+       (vhold since finding 32) and counts the targets that the chosen
        band cannot reach over vtune 0.1 V to vdd - 0.1 V (project row
        model_unreached). Met, none at the three corners, and none of the
        121 grid targets of finding 31.
@@ -393,8 +393,14 @@ another run is named.
        tuning curve is lopsided, so a target just above a tie could end
        beyond the lower band's vtune range.
      - major
-     - vtune held at 0.45 vdd_logic while busy is high, which follows the
-       varactor's gate bias at every corner (design failures, "A target
-       near a tie could end in a band that cannot reach it").
+     - vtune held at 0.45 vdd_logic while busy is high, which followed the
+       varactor's gate bias at the corners (design failures, "A target
+       near a tie could end in a band that cannot reach it"); now vhold,
+       finding 32.
      - Project rows model_grid_calibration and model_grid_unreached over
        121 targets every 10 MHz from 12.4 to 13.6 GHz. Met: the worst error is 0.516, 0.518 and 0.538 local band steps at the typical, slow and fast corners, and no target is out of reach. At the hold level a band reaches 29 to 88 MHz past a tie upward and 28 to 64 MHz downward. The locked row over eight targets gives 0.463, 0.531 and 0.488 steps.
+   * - 32
+     - With vcc and vdd apart the hold at 0.45 vdd left 1 to 2 of eight targets out of reach.
+     - major
+     - vtune held at vhold, from replicas of the varactor pair.
+     - Reach rows at both supply splits.

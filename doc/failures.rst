@@ -380,8 +380,8 @@ so a target just above the tie between two bands could be counted into
 the lower band and lie beyond its range. No fixed hold voltage keeps both
 bands of a pair in reach at the three corners: at the best one, 0.54 V,
 the lower band falls some 10 MHz short at slow and the upper one 14 MHz
-short at fast (from the shape of those sweeps and the bench's tables). vtune is now held at 0.45 vdd during calibration, which follows
-the gate bias because vcc and vdd keep one ratio at the corners, and the
+short at fast (from the shape of those sweeps and the bench's tables). vtune was then held at 0.45 vdd during calibration, which follows
+the gate bias as long as vcc and vdd keep one ratio, as at the corners, and the
 model bench prints how far each band reaches past the tie. Two project
 rows calibrate 121 targets every 10 MHz from 12.4 to 13.6 GHz on the
 model at each corner.
@@ -395,6 +395,25 @@ left 3 MHz of drift 3 ns later at fast. Each band run now starts at the
 hold level from the operating point, steps down to 0.1 V and then up to
 vdd - 0.1 V, and measures 12 cycles rather than 20, which takes a run
 from 11.05 ns to 8.75 ns.
+
+**Hold at 0.45 vdd off the span with the supplies apart.** vcc and vdd
+move independently, and the hold followed vdd while the C-V step follows
+the varactor's gate bias from vcc. At the fast corner with vdd 1.08 V the
+hold sat near the bottom of every band's span and at the slow corner with
+vdd 1.32 V near its top: 2 and 1 of the eight targets and 28 and 29 of
+the 121 grid targets were out of vtune reach, the worst reach past a tie
+-49.5 and -46.3 MHz (signoff sim runs of the model bench on the tree of
+commit 4f2c748). vtune sweeps of bands 0, 8 and 15 in 59 mV steps (model
+bench deck, trap at 0.9 ps) put the middle of every span at 0.470, 0.551
+and 0.646 V at the slow, typical and fast corners, within 4 mV from band
+to band, moving 0.2 V per volt of vcc and not with vdd. The varactor now
+gives the hold level as an output, vhold, from two copies of a pair
+device diode-connected from the gate bias. At 0.25 uA/um they sat 47 to
+52 mV above the middle of the span, at 1 uA/um 2 to 21 mV below it; at about
+0.5 uA/um (10 uA each through 25 kohm of rppd) operating points put them
+within 9 mV of the middle over the three process corners at vcc 2.25
+and 2.75 V. The model bench holds vtune at vhold and has reach rows at
+both splits.
 
 7 Phase-noise run time, prescaler and layout builds
 ===================================================

@@ -18,6 +18,7 @@ set rmt_l           21
 set rmb_l           2.1
 set cvg_side        18.0
 set cvm_side        8.0
+set rh_l            48
 
 # ---------------------------------------------------------------- placement
 set xs              15.5
@@ -77,6 +78,11 @@ set y_rg    [expr {$y_m + 2.0 - [head $rg_l]}]
 set y_top   [expr {max($y_c + $coupling_side / 2.0 + 0.6,
                        $y_cvg + $cvg_side / 2.0 + 0.6) + 1.0}]
 
+# The hold replicas and their rppd string stand below the gate bus in the
+# columns of the pair, outside the ground spines.
+set y_h     [expr {$y_vg - 0.7 - [mwell $pair_w]}]
+set y_rh    [expr {$y_h - [mwell $pair_w] - $gap - [rwell $rh_l]}]
+
 # ---------------------------------------------------------------- devices
 # The pair has no guard ring and one row of gate contacts. With a gate
 # ring and gate bars on both sides, extraction put about 7 fF on each
@@ -84,6 +90,8 @@ set y_top   [expr {max($y_c + $coupling_side / 2.0 + 0.6,
 set pair_p  [list w $pair_w l $mos_l nf $mos_nf guard 0 gate_ring 0 \
                  conn_gates 1 topc 1 botc 0 viagate 0]
 set diode_p [list w $diode_w l $mos_l nf $mos_nf guard 1 gate_ring 1 \
+                 conn_gates 1 viasrc 50 viadrn 50]
+set replica_p [list w $pair_w l $mos_l nf $mos_nf guard 1 gate_ring 1 \
                  conn_gates 1 viasrc 50 viadrn 50]
 
 place XCcp  cap_cmim     [list w $coupling_side l $coupling_side] -$xs $y_c
@@ -98,6 +106,10 @@ place XRvp  rppd         [list w $res_w l $rvp_l bar 0]            0 $y_rvp
 place XRmt  rppd         [list w $res_w l $rmt_l bar 0]            0 $y_rmt
 place XRmb  rppd         [list w $res_w l $rmb_l bar 0]            0 $y_rmb
 place XCvm  cap_cmim     [list w $cvm_side l $cvm_side]            0 $y_cvm
+place XMhp  sg13_lv_nmos $replica_p                               -$xs $y_h
+place XMhn  sg13_lv_nmos $replica_p                                $xs $y_h
+place XRh1  rppd         [list w $res_w l $rh_l bar 0]           -$xs $y_rh
+place XRh2  rppd         [list w $res_w l $rh_l bar 0]            $xs $y_rh
 
 select top cell
 
@@ -236,14 +248,73 @@ rect via1 -0.3 [expr {$y_foot - 0.3}] 0.3 [expr {$y_foot + 0.3}]
 rect metal1 [expr {-$x_spine}] [expr {$y_foot - 0.3}] $x_spine \
     [expr {$y_foot + 0.3}]
 
+# ---------------------------------------------------------------- vhold
+# Each replica has its drain and gate strapped up to the vg bus and its
+# source on a strap that a Metal4 bar joins across the axis. The string
+# runs down the tp side, across the foot in Metal5 and up the tn side to
+# ground at the spine, so only the heads' connections break the mirror.
+set bar [gbar $pair_w]
+pair metal3 [expr {-$xs - 0.6}] [expr {$y_h + 0.12}] [expr {-$xs + 0.6}] $y_vg
+pair metal3 [expr {-$xs - 3.72}] [expr {$y_h + 0.12}] [expr {-$xs + 3.72}] \
+    [expr {$y_h + 0.42}]
+pair metal3 [expr {-$xs - 3.72}] [expr {$y_h - 0.42}] [expr {-$xs + 3.72}] \
+    [expr {$y_h - 0.12}]
+foreach k {0 1 2 3 4 5 6 7 8} {
+    set x [expr {-$xs + [column $k]}]
+    set y [expr {$k % 2 ? $y_h - 0.37 : $y_h + 0.17}]
+    pair via2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + 0.2}]
+}
+pair via2 [expr {-$xs + 0.34}] [expr {$y_h + $bar}] [expr {-$xs + 0.54}] \
+    [expr {$y_h + $bar + 0.2}]
+
+rect metal4 [expr {-$xs - 3.72}] [expr {$y_h - 0.42}] [expr {$xs + 3.72}] \
+    [expr {$y_h - 0.12}]
+foreach k {1 3 5 7} {
+    set x [expr {-$xs + [column $k]}]
+    pair via3 [expr {$x - 0.15}] [expr {$y_h - 0.42}] [expr {$x + 0.15}] \
+        [expr {$y_h - 0.12}]
+}
+
+# top of the string, tp side
+set y_head [expr {$y_rh + [head $rh_l]}]
+rect metal3 [expr {-$xs + 1.5}] [expr {$y_head - 0.3}] [expr {-$xs + 2.1}] \
+    [expr {$y_h - 0.12}]
+rect metal2 [expr {-$xs - 0.43}] [expr {$y_head - 0.3}] [expr {-$xs + 2.1}] \
+    [expr {$y_head + 0.3}]
+rect via2 [expr {-$xs + 1.5}] [expr {$y_head - 0.3}] [expr {-$xs + 2.1}] \
+    [expr {$y_head + 0.3}]
+
+# foot of the string, across the axis
+set y_tail [expr {$y_rh - [head $rh_l]}]
+set y_cross [expr {$y_rh - [rwell $rh_l] - 1.0}]
+pair metal2 [expr {-$xs - 0.43}] [expr {$y_cross - 0.4}] [expr {-$xs + 0.43}] $y_tail
+stack {via2 via3 via4} [expr {-$xs - 0.4}] [expr {$y_cross - 0.4}] \
+    [expr {-$xs + 0.4}] [expr {$y_cross + 0.4}]
+rect metal5 [expr {-$xs - 0.4}] [expr {$y_cross - 0.4}] [expr {$xs + 0.4}] \
+    [expr {$y_cross + 0.4}]
+
+# top of the string, tn side, to ground
+rect metal2 [expr {$x_spine - 0.25}] [expr {$y_head - 0.3}] [expr {$xs + 0.43}] \
+    [expr {$y_head + 0.3}]
+rect via1 [expr {$x_spine - 0.25}] [expr {$y_head - 0.25}] [expr {$x_spine + 0.25}] \
+    [expr {$y_head + 0.25}]
+
+# guard rings of the replicas and the string
+pair metal1 [expr {-$xs + 4.21}] [expr {$y_h - 0.25}] [expr {-$x_spine}] \
+    [expr {$y_h + 0.25}]
+pair metal1 [expr {-$xs + 0.98}] [expr {$y_rh - 0.25}] [expr {-$x_spine}] \
+    [expr {$y_rh + 0.25}]
+
 # ---------------------------------------------------------------- ports
 set x1 [expr {-$xs - 1.0}]
 set x2 [expr {-$xs + 1.0}]
 pin tp    metal6 $x1 [expr {$y_top - 1.0}] $x2 $y_top 1
 pin tn    metal6 [expr {-$x2}] [expr {$y_top - 1.0}] [expr {-$x1}] $y_top 2
 pin vtune metal3 -0.3 [expr {$y_top - 0.6}] 0.3 $y_top 3
-pin vcc   metal4 -0.3 0 0.3 0.6 4
-pin gnd   metal1 -1.0 0 1.0 1.0 5
+pin vhold metal4 [expr {-$xs - 3.72}] [expr {$y_h - 0.42}] [expr {-$xs - 3.12}] \
+    [expr {$y_h - 0.12}] 4
+pin vcc   metal4 -0.3 0 0.3 0.6 5
+pin gnd   metal1 -1.0 0 1.0 1.0 6
 
 # ---------------------------------------------------------------- output
 select top cell

@@ -15,23 +15,14 @@ namespace eval model {
     variable targets         8
     variable grid            121
 
-    # vtune during calibration, as a share of vdd_logic
-    # The varactor's C-V step follows its gate bias, which is taken from
-    # vcc, so the middle of a band's span lies near 0.47, 0.55 and 0.65 V
-    # at the slow, typical and fast corners, or 0.43, 0.46 and 0.49 of
-    # vdd_logic (vtune sweeps of bands 0, 7, 8 and 15 in 50 mV steps, trap
-    # at 1 ps, extracted core, bank and varactor, commit d911d6c). A target
-    # at the tie between two bands at the hold level may end in either
-    # band, so the lower band must reach half a band step above its hold
-    # frequency and the upper one half a step below. No fixed voltage keeps
-    # both margins positive at the three corners (at best -14 MHz, at
-    # 0.54 V). 0.45 vdd_logic balances the short sides, above the tie at
-    # slow and below it at fast. Its tables (signoff sim runs of commit
-    # 69deeaf) keep 28 and 64 MHz above and below the tie at slow, 54 and
-    # 48 MHz at typical and 88 and 27 MHz at fast, against some 15 MHz by
-    # which the count's resolution can move the tie. The bench prints both
-    # margins at its corner.
-    variable hold_share      0.45
+    # vtune during calibration
+    # The search holds vtune at the macro's vhold output, read from an
+    # operating point of the oscillator. A target at the tie between two
+    # bands at the hold level may end in either band, so the lower band
+    # must reach half a band step above its hold frequency and the upper
+    # one half a step below. The bench prints both margins at its corner.
+    # vhold must lie inside the vtune range with this much to spare.
+    variable hold_slack      0.05
 
     # transient of one run
     # trap at 0.9 ps, as tune, whose step bench shows that halving the step
@@ -292,14 +283,11 @@ proc model::vtune_source {levels} {
 # devices themselves a run took 1.6 times as long, which the planted bank
 # fault's rerun, three corners in turn, could not afford in CI. They moved
 # the frequency by 0.09 % (band 7, typical).
-proc model::deck {name code levels root seed} {
-    variable window_ends
-    variable margin
+proc model::circuit {title code source root} {
     variable kick
     lassign [band_levels $code] level3 level2 level1 level0
-    set stop [format %.4g [expr {[lindex $window_ends [llength $levels]-1] + $margin}]]
-    return [join [list \
-        "* model bench, $name: band $code at vtune [join $levels {, }] V" \
+    return [list \
+        "* model bench, $title" \
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
         ".include $root/circuit/vco_osc.spice" \
@@ -307,7 +295,7 @@ proc model::deck {name code levels root seed} {
         ".options method=trap reltol=1e-4 klu" \
         "" \
         "* oscillator and its loads" \
-        "Xosc    tp tn vcc vdd 0 iref vtune band3 band2 band1 band0 vbn  vco_osc" \
+        "Xosc    tp tn vcc vdd 0 iref vtune vhold band3 band2 band1 band0 vbn  vco_osc" \
         "XLp     tp      0       cparasitic c=14f" \
         "XLn     tn      0       cparasitic c=14f" \
         "" \
@@ -325,11 +313,20 @@ proc model::deck {name code levels root seed} {
         "Rb2     b2s     band2   1k" \
         "Rb1     b1s     band1   1k" \
         "Rb0     b0s     band0   1k" \
-        "Vtn     vtunes  0       [vtune_source $levels]" \
+        "Vtn     vtunes  0       $source" \
         "Rtn     vtunes  vtune   1k" \
         "" \
         "* differential kick" \
-        "Ikick   tn      tp      dc 0    $kick" \
+        "Ikick   tn      tp      dc 0    $kick"]
+}
+
+proc model::deck {name code levels root seed} {
+    variable window_ends
+    variable margin
+    set stop [format %.4g [expr {[lindex $window_ends [llength $levels]-1] + $margin}]]
+    set lines [circuit "$name: band $code at vtune [join $levels {, }] V" $code \
+        [vtune_source $levels] $root]
+    lappend lines \
         "" \
         ".control" \
         "set wr_singlescale" \
@@ -340,7 +337,38 @@ proc model::deck {name code levels root seed} {
         "wrdata $name.txt v(tp) v(tn)" \
         "quit" \
         ".endc" \
-        ".end" ""] \n]
+        ".end" ""
+    return [join $lines \n]
+}
+
+# vhold does not depend on the band or on vtune, which only meet gates.
+proc model::hold_deck {root} {
+    set lines [circuit "hold level at the operating point" 0 "dc 0.1" $root]
+    lappend lines \
+        "" \
+        ".control" \
+        "op" \
+        "let hold = v(vhold)" \
+        "echo \"hold_v = \$&hold\"" \
+        "quit" \
+        ".endc" \
+        ".end" ""
+    return [join $lines \n]
+}
+
+# The hold level that the operating point printed, which must leave
+# hold_slack to either end of the vtune range.
+proc model::hold_level {text logic} {
+    variable hold_slack
+    if {![regexp -line {^hold_v\s*=\s*(\S+)} $text -> hold] || ![is_number $hold]} {
+        error "ngspice printed no hold_v"
+    }
+    set hold [expr {double($hold)}]
+    if {$hold < 0.1 + $hold_slack || $hold > $logic - 0.1 - $hold_slack} {
+        error [format "vhold is %.4f V, outside the vtune range of 0.1 V to %.2f V\
+            with %.2f V to spare" $hold [expr {$logic - 0.1}] $hold_slack]
+    }
+    return $hold
 }
 
 # Runs the decks of jobs ({name deck} pairs), at most workers at once, in
@@ -581,7 +609,6 @@ proc model::main {arguments} {
     variable check_levels
     variable targets
     variable grid
-    variable hold_share
     variable agreement
 
     if {[llength $arguments] < 2} {
@@ -620,7 +647,8 @@ proc model::main {arguments} {
     # ---------------------------------------------------------------
     # block runs
     # ---------------------------------------------------------------
-    set hold [format %g [format %.3f [expr {$hold_share * $logic}]]]
+    set hold_text [pnoise::run [pwd] hold [hold_deck $root]]
+    set hold [format %g [format %.3f [hold_level $hold_text $logic]]]
     set low 0.1
     set high [format %g [expr {$logic - 0.1}]]
     set jobs {}

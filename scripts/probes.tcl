@@ -6,7 +6,7 @@
 #     OUT TOP_INSTANCE FILE...
 #
 # TOP_INSTANCE is the bench's instance line, for example
-# "xdut vcc vdd 0 iref vtune b3 b2 b1 b0 outp outn div_out sacvco".
+# "xdut vcc vdd 0 iref vtune vhold b3 b2 b1 b0 outp outn div_out sacvco".
 # OUT.save receives a .save card for the deck to .include, and OUT.meas a
 # control section to `source` after the transient, whose measures leave
 # vce_peak_v and lv_peak_v, with the worst device in vce_worst and lv_worst.

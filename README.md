@@ -31,7 +31,7 @@ inductors, with no K element.
                  vcc --8 ohm-- tank_coil (2 x 0.215 nH, k 0.5, Q 12)
                                    |
      band[3:0] -- cap_bank [drawn] +- tp/tn -- vco_core [drawn] (Q1/Q2, Cf1, Cf2)
-     vtune ----- varactor [drawn] -+               |
+     vtune/vhold varactor [drawn] -+               |
                                    |           vco_tail (legs on band3, band2)
                                    |               |
                                    |           bias <- iref
@@ -56,13 +56,16 @@ The macro `sacvco` has the ports below, in SPICE order.
 | gnd                     | ground    |                 | Common ground and substrate                 |
 | iref                    | input     |                 | 100 uA reference current pushed in          |
 | vtune                   | input     | 0 to vdd        | Fine tune, frequency rises with voltage     |
+| vhold                   | output    | analog          | Level at which vtune is held while busy     |
 | band3 band2 band1 band0 | input     | 1.2 V CMOS      | Coarse band, code 0 is the lowest frequency |
 | outp outn               | output    | CML             | Differential output into 100 ohm            |
 | div_out                 | output    | 1.2 V CMOS      | Prescaler output at f/64                    |
 
-A bank bit at 0 switches its capacitor in. vtune must be held at 0.45 vdd
-while the calibration runs (busy high), so that the chosen band can reach
-its target with vtune anywhere from 0.1 V to vdd - 0.1 V.
+A bank bit at 0 switches its capacitor in. vtune must be held within
+10 mV of vhold while the calibration runs (busy high), so that the chosen
+band can reach its target with vtune anywhere from 0.1 V to vdd - 0.1 V.
+vhold comes from the varactor's gate bias, about 2.4 kohm, and may be
+loaded by at most 1 uA.
 
 ## 3 Results
 
