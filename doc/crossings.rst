@@ -108,7 +108,11 @@ and 1.345 V at typical_cold_high, on the varactor pair (xosc.xvar.x0 and
 x6). The pair's gate sits one threshold above vmid and takes the tank
 swing, largest there, through the coupling MIM (design failures,
 "Varactor sg13_lv stress cold at high supply"). No fix is built; the case
-is listed as crossing-cold_high_varactor. The whole circuit at the same
+is listed as crossing-cold_high_varactor. The hold replicas added since
+(commit 52755d7) draw 21 uA from the gate bias and lower it by some
+20 mV, and signoff sim runs of tune at the two conditions with the stress
+probes kept to the varactor's devices read 1.311 V at fast_cold and
+1.320 V at typical_cold_high on the pair. The whole circuit at the same
 condition (row vce_peak_cold_high_whole) puts the largest sg13_lv stress
 on the converter, which runs on vdd, at its 1.32 V limit there; the case
 is listed as crossing-cold_high_converter with the figures of the CI run.

@@ -135,7 +135,7 @@ fast      ff       2.75 V  1.32 V  85 C    bcs
 The tables below give every row at each corner with its limit, the margin
 at the worst corner (negative where the row is missed) and the source of
 its figures. They are generated from the sign-off values of the CI run of
-2026-12-24 on commit ded0537, pinned to two cores, and included here. Source (1) means that the core, the bank and the varactor
+2026-12-25 on commit 52755d7, pinned to two cores, and included here. Source (1) means that the core, the bank and the varactor
 are simulated from their extracted layouts (capacitance only) and the
 tail, bias, coil, buffer and prescaler from their schematics with
 estimated wire loads. A missed row is listed in the pending list with its
@@ -170,8 +170,8 @@ start-up noise for its first 5 ns.
 Sources shared by both halves give nothing in the differential .noise, so
 their densities at 1 MHz are multiplied by the measured pushing and added
 as a frequency-modulation term (section 6). Each figure below is
-normalised to 13 GHz and comes from the CI run of 2026-12-24 on commit
-ded0537, pinned to two cores.
+normalised to 13 GHz and comes from the CI run of 2026-12-25 on commit
+52755d7, pinned to two cores.
 
 The estimate at each corner is given below, in the band and at the vtune
 nearest 13 GHz that the bench finds at that corner.
@@ -180,13 +180,13 @@ nearest 13 GHz that the bench finds at that corner.
 Corner    Band  vtune      Carrier   ISF part  Low-frequency  Estimate
                 (V)        (GHz)     (dBc/Hz)  (dBc/Hz)       (dBc/Hz)
 ========  ====  =========  ========  ========  =============  ========
-typical   8     0.679      13.022    -102.84   -111.61        -102.30
-slow      11    0.505      12.998    -103.39   -108.38        -102.19
-fast      5     0.551      12.981    -104.66   -106.97        -102.65
+typical   8     0.649      13.016    -102.87   -111.21        -102.27
+slow      11    0.490      12.999    -103.39   -108.58        -102.24
+fast      5     0.531      12.983    -104.63   -107.08        -102.68
 ========  ====  =========  ========  ========  =============  ========
 
 The two core transistors' shot noise gives 71 to 81 % of the ISF part
-(fast to slow), the coil's loss resistance 9.8 to 13.8 % and the 85 rppd
+(fast to slow), the coil's loss resistance 9.8 to 13.8 % and the 87 rppd
 resistors 4.3 to 5.5 %. The low-frequency term is led by the varactor's
 gate bias vg and by vtune's 1 kohm source; at the fast corner, where the
 tail current pushes most, the tail reference vbt comes between them
@@ -214,14 +214,14 @@ the band and at the vtune of section 5, with each source's density at
 =====================  ==============  ==============  ==============  ====================
 Source                 Typical         Slow            Fast            Density at 1 MHz
 =====================  ==============  ==============  ==============  ====================
-Tail current (MHz/mA)  2.56            3.72            33.06           pushing only
-vtune (MHz/V)          533.2           826.3           637.1           3.7 to 4.4 nV/rtHz
-vcc (MHz/V)            -98.9           -151.9          -118.9          0.11 to 0.13 nV/rtHz
-vdd (MHz/V)            -26.7           -23.3           -11.3           0.08 to 0.10 nV/rtHz
-vbt, tail reference    12.1            14.1            228.0           15 to 18 nV/rtHz
-vbc, MOS tail gate     5.4             9.4             170.9           11 to 13 nV/rtHz
-vb, core base          -11.3           -11.2           -8.6            6.6 to 6.7 nV/rtHz
-vg, varactor gate      -472.8          -740.4          -572.3          6.0 to 6.8 nV/rtHz
+Tail current (MHz/mA)  2.61            3.43            32.87           pushing only
+vtune (MHz/V)          568.7           823.5           640.7           3.7 to 4.4 nV/rtHz
+vcc (MHz/V)            -103.7          -147.8          -117.5          0.11 to 0.13 nV/rtHz
+vdd (MHz/V)            -26.6           -23.6           -11.3           0.08 to 0.10 nV/rtHz
+vbt, tail reference    12.5            12.5            225.0           15 to 18 nV/rtHz
+vbc, MOS tail gate     5.7             8.8             170.0           11 to 13 nV/rtHz
+vb, core base          -11.3           -10.9           -8.8            6.6 to 6.7 nV/rtHz
+vg, varactor gate      -504.6          -737.7          -575.8          5.8 to 6.6 nV/rtHz
 =====================  ==============  ==============  ==============  ====================
 
 The levels that these densities give at 1 MHz are below.
@@ -229,19 +229,19 @@ The levels that these densities give at 1 MHz are below.
 =====================  ========  ========  ========
 Source (dBc/Hz)        Typical   Slow      Fast
 =====================  ========  ========  ========
-vtune                  -116.28   -113.21   -113.96
-vg                     -113.45   -110.13   -111.18
-vbt                    -136.84   -134.75   -112.26
-vbc                    -146.77   -142.80   -116.00
-vb                     -145.55   -145.48   -147.86
-vcc                    -162.01   -158.77   -159.42
-vdd                    -175.30   -177.21   -182.03
-Sum                    -111.61   -108.38   -106.97
+vtune                  -115.72   -113.24   -113.91
+vg                     -113.14   -110.41   -111.40
+vbt                    -136.55   -135.79   -112.37
+vbc                    -146.35   -143.38   -116.05
+vb                     -145.59   -145.73   -147.69
+vcc                    -161.60   -159.01   -159.53
+vdd                    -175.32   -177.10   -181.98
+Sum                    -111.21   -108.58   -107.08
 =====================  ========  ========  ========
 
 The logic supply pushes 0.02 to 0.05 of the vtune gain. The node rows are
 in MHz/V. A supply noise of 10 nV/rtHz at 1 MHz on vcc would add
--123 to -119 dBc/Hz.
+-123 to -120 dBc/Hz.
 
 7 Calibration
 =============
@@ -294,42 +294,55 @@ The model bench runs every band on the oscillator (the extracted core,
 bank and varactor, fed through the supply model and the decoupling) with
 the buffer and prescaler inputs as 14 fF a side, at trap with a 0.9 ps
 maximum step, the step at which the step bench holds the frequency to
-0.05 %. Each band starts at vhold, read from an operating point of the
-same circuit, steps to 0.1 V and then to vdd - 0.1 V, and each level is read over 12 cycles whose two
-halves must agree. The bench writes the table of the real-number model
-and calibrates in Icarus with sacvco_cal eight targets evenly spaced from
-12.4 to 13.6 GHz (the specification's row) and a grid of 121 targets
-every 10 MHz over the same range (the project's rows). The error is the
-distance of the chosen band at vhold from the target, in local band
-steps, and a target is out of reach when the chosen band cannot reach it
-with vtune from 0.1 V to vdd - 0.1 V. The model is then compared with
-fresh transistor runs at vtune 0.35 V and 0.85 V in bands 2, 7 and 12,
-which the table never used. Figures are from the CI run of 2026-12-24 on
-commit ded0537, pinned to two cores.
+0.05 %. Each band starts at vhold, read from an operating point of the same
+circuit, steps to 0.1 V and then to vdd - 0.1 V, and each level is read
+over 12 cycles whose two halves must agree. The bench writes the table of
+the real-number model and calibrates in Icarus with sacvco_cal eight
+targets evenly spaced from 12.4 to 13.6 GHz (the specification's row) and
+a grid of 121 targets every 10 MHz over the same range (the project's
+rows). The error is the distance of the chosen band at vhold from the
+target, in local band steps, and a target is out of reach when the chosen
+band cannot reach it with vtune from 0.1 V to vdd - 0.1 V. The model is
+then compared with fresh transistor runs at vtune 0.35 V and 0.85 V in
+bands 2, 7 and 12, which the table never used. Figures are from the CI run
+of 2026-12-25 on commit 52755d7, pinned to two cores.
 
-The calibration results at each corner are these. The reach past a tie is
-how far, with vtune from 0.1 V to vdd - 0.1 V, the lower band of two
-adjacent bands reaches above their tie at the hold level and the upper
-band below it, the least over all pairs.
+The calibration results at each corner are these, and at the two supply
+splits that the project's reach rows add: vcc 2.75 V with vdd 1.08 V at
+the fast corner's process and temperature, and vcc 2.25 V with vdd 1.32 V
+at the slow corner's. The reach past a tie is how far, with vtune from
+0.1 V to vdd - 0.1 V, the lower band of two adjacent bands reaches above
+their tie at vhold and the upper band below it, the least over all pairs.
 
-==================================  ==========  ==========  ==========  ==========
-Figure                              Typical     Slow        Fast        Limit
-==================================  ==========  ==========  ==========  ==========
-Worst error, eight targets (steps)  0.463       0.531       0.488       1.0
-Targets out of vtune reach          0           0           0           0
-Worst error, grid of 121 (steps)    0.516       0.518       0.538       1.0
-Grid targets out of vtune reach     0           0           0           0
-Model against transistors (%)       0.516       0.554       0.771       1.0
-Hold level 0.45 vdd (V)             0.540       0.486       0.594
-Reach past a tie, up/down (MHz)     54/49       29/64       88/28
-Bands chosen, eight targets         4 to 12     8 to 14     0 to 9
-Longest search (us)                 26.9        26.9        33.6
-==================================  ==========  ==========  ==========  ==========
+==================================  ========  ========  ========  ==========  ==========  =====
+Figure                              Typical   Slow      Fast      Fast,       Slow,       Limit
+                                                                  vdd 1.08 V  vdd 1.32 V
+==================================  ========  ========  ========  ==========  ==========  =====
+Worst error, eight targets (steps)  0.405     0.451     0.464     0.424       0.447       1.0
+Targets out of vtune reach          0         0         0         0           0           0
+Worst error, grid of 121 (steps)    0.518     0.496     0.536     0.510       0.524       1.0
+Grid targets out of vtune reach     0         0         0         0           0           0
+Model against transistors (%)       0.558     0.460     0.605     0.377       0.450       1.0
+vhold (V)                           0.533     0.460     0.614     0.614       0.460
+Reach past a tie, up/down (MHz)     46/56     35/56     61/55     59/57       37/52
+Bands chosen, eight targets         4 to 12   8 to 14   0 to 9    0 to 9      8 to 14
+Longest search (us)                 26.9      26.9      33.6      33.6        26.9
+==================================  ========  ========  ========  ==========  ==========  =====
 
-At the fast corner the bands chosen are 0, 2, 3, 4, 6, 7, 8 and 9, and the
+At the fast corner the bands chosen are 0, 1, 3, 4, 5, 6, 8 and 9, and the
 12.4 GHz target ends at band 0 after a fifth window. At the slow corner the
-targets of 12.914 and 13.086 GHz both end in band 11, which reaches the
-second at vtune 0.814 V.
+targets of 13.086 and 13.257 GHz both end in band 12, which reaches the
+second at vtune 0.723 V.
+
+The other ends of the supply ranges were run once outside CI, with
+`signoff sim` of the model bench on the circuits of commit 52755d7: vcc
+2.75 V with vdd 1.08 V and 1.32 V at the slow corner's process and
+temperature, all four pairs of 2.25 V and 2.75 V with 1.08 V and 1.32 V at
+the typical corner's, and vcc 2.25 V with both vdd at the fast corner's.
+No target of the eight or of the grid was out of reach in any of them.
+vhold was 0.552, 0.486 to 0.580 and 0.518 V, the worst grid error 0.548
+steps and the least reach past a tie 39.0 MHz upward (slow process,
+vcc 2.75 V, vdd 1.08 V, bands 0 and 1).
 
 
 7.3 Logic and implementation
@@ -377,9 +390,11 @@ commit ded0537, whose circuits equal 3bc2ec3). Three cases are unmet and
 listed. At slow process, 85 C and low supplies band 0 does not start and
 bands 1, 2 and 4 start late, because the tail current does not rise with
 temperature. At -20 C with vcc 2.75 V and vdd 1.32 V the varactor pair's
-sg13_lv stress reaches 1.345 V (typical process) and 1.337 V (fast), and
-in the whole circuit a converter device on vdd exceeds 1.32 V (row
-vce_peak_cold_high_whole; 1.330 V at typical and 1.326 V at fast process
+sg13_lv stress reaches 1.320 V (typical process, over the limit by
+0.2 mV) and 1.311 V (fast) in signoff sim runs of tune on the circuits of
+commit 52755d7, and in the whole circuit a converter device on vdd
+exceeds 1.32 V (row
+vce_peak_cold_high_whole; 1.330 V at typical and 1.327 V at fast process
 on xcnv.xmn2 in the CI run of section 4).
 
 9 Layout
@@ -387,7 +402,7 @@ on xcnv.xmn2 in the CI run of section 4).
 
 The core, the bank and the varactor are drawn by Magic Tcl scripts from
 the kit's device generators. Sizes and areas are those of the layouts that
-the CI run of commit ded0537 built. Each is mirror-symmetric about its vertical
+the CI run of commit 52755d7 built. Each is mirror-symmetric about its vertical
 axis, except for the wiring at the heads of the varactor's hold string, has
 no DRC error and matches its schematic in LVS. The coil, tail,
 bias, buffer, prescaler, converter and decoupling are not drawn. The

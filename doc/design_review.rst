@@ -216,7 +216,10 @@ of the CI run of section 1.
        tune and 1.452 V in the whole circuit, both at the fast corner. In
        the same runs the varactor's sg13_lv stress reaches 1.337 to
        1.345 V and a converter device's 1.326 to 1.330 V, listed
-       (crossing-cold_high_varactor, crossing-cold_high_converter).
+       (crossing-cold_high_varactor, crossing-cold_high_converter). With
+       the hold replicas of finding 32 the pair reads 1.311 to 1.320 V
+       (signoff sim runs of tune with its probes kept to the varactor,
+       circuits of commit 52755d7).
    * - 18
      - Bank drivers over 1.32 V at the fast corner (1.342 V), the tank's
        common-mode ripple reaching them through the switch gates.
@@ -400,7 +403,7 @@ another run is named.
      - Project rows model_grid_calibration and model_grid_unreached over
        121 targets every 10 MHz from 12.4 to 13.6 GHz. Met: the worst error is 0.516, 0.518 and 0.538 local band steps at the typical, slow and fast corners, and no target is out of reach. At the hold level a band reaches 29 to 88 MHz past a tie upward and 28 to 64 MHz downward. The locked row over eight targets gives 0.463, 0.531 and 0.488 steps.
    * - 32
-     - With vcc and vdd apart the hold at 0.45 vdd left 1 to 2 of eight targets out of reach.
+     - With the supplies apart, the hold at 0.45 vdd left targets out of vtune reach.
      - major
      - vtune held at vhold, from replicas of the varactor pair.
-     - Reach rows at both supply splits.
+     - Split reach rows: met, 0 of 121 (CI run of 52755d7).

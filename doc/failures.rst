@@ -413,7 +413,9 @@ device diode-connected from the gate bias. At 0.25 uA/um they sat 47 to
 0.5 uA/um (10 uA each through 25 kohm of rppd) operating points put them
 within 9 mV of the middle over the three process corners at vcc 2.25
 and 2.75 V. The model bench holds vtune at vhold and has reach rows at
-both splits.
+both splits. The replicas' 21 uA lower the gate bias by some 20 mV, which
+also took the pair's sg13_lv stress at -20 C and 2.75 V from 1.345 to
+1.320 V at typical process.
 
 7 Phase-noise run time, prescaler and layout builds
 ===================================================

@@ -31,6 +31,10 @@ set model_sources {
     model_unreached   "model"
     model_grid_calibration "model"
     model_grid_unreached   "model"
+    model_unreached_split_high      "model"
+    model_grid_unreached_split_high "model"
+    model_unreached_split_low       "model"
+    model_grid_unreached_split_low  "model"
     model_agreement   "model against extracted (1), loads lumped"
 }
 

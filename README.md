@@ -78,28 +78,31 @@ the faults met on the way. A row not met is listed in signoff/pending with
 its best figure, and CI prints that list.
 
 The main results at the three corners are below, from the CI run of
-2026-12-24 on commit ded0537 (`.ci/run` on a clean clone, pinned to two
+2026-12-25 on commit 52755d7 (`.ci/run` on a clean clone, pinned to two
 cores). The core, bank and varactor are simulated from their extracted
 layouts (capacitance only), the other blocks from their schematics, all
 fed through the supply model; frequencies are read where halving the time
-step moves them by under 0.05 %.
+step moves them by under 0.05 %. The last calibration row is taken with
+the supplies apart, vcc 2.25 V with vdd 1.32 V at the slow corner and
+vcc 2.75 V with vdd 1.08 V at the fast corner.
 
 | Figure                                   | Typical  | Slow     | Fast     | Limit         | Source                |
 |------------------------------------------|----------|----------|----------|---------------|-----------------------|
-| Lowest frequency, band 0 at 0.1 V (GHz)  | 11.703   | 11.238   | 12.259   | at most 12.4  | extracted             |
-| Highest frequency, band 15 (GHz)         | 14.412   | 13.916   | 14.971   | at least 13.6 | extracted             |
-| Band overlap (%)                         | 42.1     | 38.7     | 45.8     | at least 20   | extracted             |
-| Phase noise at 1 MHz, estimate (dBc/Hz)  | -102.30  | -102.19  | -102.65  | at most -95   | extracted, estimate   |
-| Output swing into 100 ohm (mVpp)         | 478.6    | 430.9    | 504.9    | at least 300  | extracted             |
-| Core amplitude over the bands (V)        | 0.421 to 0.505 | 0.346 to 0.477 | 0.446 to 0.543 | 0.4 to 0.5 | extracted, unmet |
-| Start-up time, whole circuit (ns)        | 5.53     | 6.20     | 5.07     | at most 20    | extracted             |
+| Lowest frequency, band 0 at 0.1 V (GHz)  | 11.704   | 11.238   | 12.259   | at most 12.4  | extracted             |
+| Highest frequency, band 15 (GHz)         | 14.411   | 13.916   | 14.971   | at least 13.6 | extracted             |
+| Band overlap (%)                         | 41.9     | 38.5     | 45.5     | at least 20   | extracted             |
+| Phase noise at 1 MHz, estimate (dBc/Hz)  | -102.27  | -102.24  | -102.68  | at most -95   | extracted, estimate   |
+| Output swing into 100 ohm (mVpp)         | 478.5    | 430.8    | 505.0    | at least 300  | extracted             |
+| Core amplitude over the bands (V)        | 0.420 to 0.505 | 0.346 to 0.476 | 0.445 to 0.542 | 0.4 to 0.5 | extracted, unmet |
+| Start-up time, whole circuit (ns)        | 5.53     | 6.19     | 5.06     | at most 20    | extracted             |
 | Power (mW)                               | 75.4     |          |          | at most 110   | extracted             |
-| Calibration error, 8 targets (band steps)| 0.463    | 0.531    | 0.488    | at most 1     | model                 |
-| Calibration error, 121 targets (steps)   | 0.516    | 0.518    | 0.538    | at most 1     | model                 |
-| Model against transistors (%)            | 0.516    | 0.554    | 0.771    | at most 1     | model and extracted   |
-| Divide ratio, whole circuit              | 64.0003  | 63.9998  | 64.0004  | 63.9 to 64.1  | extracted             |
+| Calibration error, 8 targets (band steps)| 0.405    | 0.451    | 0.464    | at most 1     | model                 |
+| Calibration error, 121 targets (steps)   | 0.518    | 0.496    | 0.536    | at most 1     | model                 |
+| Targets out of reach, 121, supplies apart|          | 0        | 0        | 0             | model                 |
+| Model against transistors (%)            | 0.558    | 0.460    | 0.605    | at most 1     | model and extracted   |
+| Divide ratio, whole circuit              | 63.9985  | 63.9992  | 64.0034  | 63.9 to 64.1  | extracted             |
 | npn13G2 Vce peak, tuning (V)             | 1.367    | 1.342    | 1.402    | at most 1.5   | extracted             |
-| sg13_lv peak, tuning (V)                 | 1.264    | 1.238    | 1.3265   | at most 1.32  | extracted, unmet      |
+| sg13_lv peak, tuning (V)                 | 1.238    | 1.217    | 1.3265   | at most 1.32  | extracted, unmet      |
 
 The amplitude window, the start-up margin and the sg13_lv peak at the fast
 corner are unmet and listed with their reasons in signoff/pending.
