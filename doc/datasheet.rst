@@ -79,8 +79,10 @@ div_out                  output     1.2 V CMOS   Prescaler output at f/64
 A bank bit at 0 switches its capacitor in, so the frequency rises with the
 band code. vtune must be held within 10 mV of vhold while busy is high, so
 that the chosen band can reach its target with vtune anywhere from 0.1 V
-to vdd - 0.1 V. vhold has an output resistance of about 2.4 kohm and may
-be loaded by at most 1 uA.
+to vdd - 0.1 V. vhold has an output resistance of 2.2 to 2.5 kohm over
+the three corners (operating points of the varactor on the circuits of
+commit 52755d7, 1 uA drawn and pushed in) and may be loaded by at most
+1 uA, which moves it by under 2.5 mV.
 
 2.3 Calibration logic
 ---------------------
@@ -282,7 +284,10 @@ about 10 uA each, set vhold one pair threshold below that bias, where the
 pair's large-signal C-V step is centred. vhold therefore follows the
 middle of every band's fine-tune span as vcc, process and temperature
 move it, and the logic supply, which moves only the ends of the vtune
-range, does not move it. The search in the model for a target of
+range, does not move it. At vhold a band's gain is under 1 GHz/V, so
+10 mV moves its hold frequency by under 10 MHz, half of what the least
+reach past a tie in section 7.2 (35.4 MHz) leaves above the 15 MHz of one
+count and the target's rounding. The search in the model for a target of
 12.91 GHz at the typical corner is shown below.
 
 .. image:: plots/calibration_search.png

@@ -81,8 +81,9 @@ tune is 4.7 min over its 40, 7.8 to 9.5 min a run. Each run starts
 sixteen bands from noise and reads three settled vtune windows in each,
 at the 0.9 ps trap step that every frequency needs (design failures,
 "Trap at 1 ps not converged at the top of the range"). The model bench
-is 3.1 min over its 20 with the two supply splits, 4.5 to 4.8 min a run;
-its Tcl reading the waveforms takes some 10 % of each run. osc1, the
+is 3.1 min over its 20 with the two supply splits, 4.5 to 4.8 min a run,
+of which its 19 ngspice runs, one at a time, take 4.3 to 4.6 min and the
+waveforms, table and Icarus 13 to 17 s. osc1, the
 buffer, the logic and the step bench take 6.6 min against 6, and the
 flow is 1 min over, most of it in detailed routing. The whole stays under
 the plan's 170 CPU-min, and the two-core run under 100 minutes with

@@ -64,7 +64,7 @@ The macro `sacvco` has the ports below, in SPICE order.
 A bank bit at 0 switches its capacitor in. vtune must be held within
 10 mV of vhold while the calibration runs (busy high), so that the chosen
 band can reach its target with vtune anywhere from 0.1 V to vdd - 0.1 V.
-vhold comes from the varactor's gate bias, about 2.4 kohm, and may be
+vhold comes from the varactor's gate bias, 2.2 to 2.5 kohm, and may be
 loaded by at most 1 uA.
 
 ## 3 Results
