@@ -21,7 +21,12 @@ Vcc     vccs    0  dc {vdd} pwl(0 0 1n {vdd})
 Xfcc    vccs    vcc  supply_feed
 Vdd     vdds    0  dc {vdd_logic} pwl(0 0 1n {vdd_logic})
 Xfdd    vdds    vdd  supply_feed
-Iref    vcc     iref  dc 100u pwl(0 0 1n 100u)
+* The reference arrives through the capacitance of its routing and of the
+* reference source's output, 0.2 pF on the pin. It ramps with vcc, or
+* iref_delay later, the case of a reference that starts after the supply.
+.param iref_delay = 0
+Iref    vcc     iref  dc 100u pwl(0 0 {iref_delay} 0 {iref_delay + 1n} 100u)
+Ciref   iref    0     0.2p
 Vtune   vtune_source 0 dc {vtune_level} pwl(0 0 1n {vtune_level})
 Rtune   vtune_source vtune 1k
 
