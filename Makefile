@@ -60,7 +60,7 @@ $(COSIM): rtl/cal_counter.sv benches/cal_counter_cosim.sv
 # stress probes of every npn13G2 and sg13_lv device in the whole circuit
 $(PROBES) &: scripts/probes.tcl $(NETLISTS)
 	mkdir -p $(BUILD)/probes
-	tclsh scripts/probes.tcl -from 0 -to 45n -lvfrom 0 $(BUILD)/probes/startup \
+	tclsh scripts/probes.tcl -from 0 -to 50n -lvfrom 0 $(BUILD)/probes/startup \
 	    "xdut vcc vdd 0 iref vtune vhold b3 b2 b1 b0 outp outn div_out sacvco" $(NETLISTS)
 
 $(TUNE) &: scripts/probes.tcl $(NETLISTS) benches/tune_dut.spice

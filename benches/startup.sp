@@ -25,7 +25,7 @@ Xfdd    vdds    vdd  supply_feed
 * reference source's output, 0.2 pF on the pin. It ramps with vcc, or
 * iref_delay later, the case of a reference that starts after the supply.
 .param iref_delay = 0
-Iref    vcc     iref  dc 100u pwl(0 0 {iref_delay} 0 {iref_delay + 1n} 100u)
+Iref    vcc     iref  dc 100u pwl(0 0 {iref_delay + 1f} 0 {iref_delay + 1n} 100u)
 Ciref   iref    0     0.2p
 Vtune   vtune_source 0 dc {vtune_level} pwl(0 0 1n {vtune_level})
 Rtune   vtune_source vtune 1k
@@ -118,7 +118,7 @@ Aoutput [q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11]
 save v(vcc) v(vdd) i(vcc) i(vdd) v(div_out) v(enable) v(xdut.tp) v(xdut.tn)
 + v(xdut.xosc.vb) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 + v(count6) v(count7) v(count8) v(count9) v(count10) v(count11) v(outp) v(outn)
-tran 1p 45n 0 1p
+tran 1p 50n 0 1p
 
 * tank amplitude and start-up time
 let tank = v(xdut.tp) - v(xdut.tn)
@@ -143,8 +143,14 @@ echo "count_lead_ns = $&count_lead_ns"
 * division ratio over four output periods
 meas tran logic_final avg v(vdd) from=35n to=45n
 let logic_half = logic_final / 2
-meas tran div_first when v(div_out)=$&logic_half rise=1 from=14n
-meas tran div_last when v(div_out)=$&logic_half rise=5 from=14n
+* The ratio is read from 14 ns, or from 2 ns after t90 where the tank
+* starts later, as it does when the reference current arrives late.
+let div_from = t90 + 2e-9
+if div_from < 14e-9
+  let div_from = 14e-9
+end
+meas tran div_first when v(div_out)=$&logic_half rise=1 from=$&div_from
+meas tran div_last when v(div_out)=$&logic_half rise=5 from=$&div_from
 meas tran core_first when tank=0 rise=1 from=$&div_first
 meas tran core_last when tank=0 rise=257 from=$&div_first
 let divide_ratio = ((div_last - div_first) / 4) / ((core_last - core_first) / 256)

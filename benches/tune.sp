@@ -247,6 +247,7 @@ foreach code $bands
   let check = 4e-9
   let t_settled = -1
   let amp_before = 1e-9
+  let calm = 0
   let noise_on = 1
   stop when time > $&check
   tran 0.9p 40n 0 0.9p
@@ -275,8 +276,15 @@ foreach code $bands
       echo "tune: band $code noise ends at $&check s, tank at $&amp_now V"
     end
 
+    * Settled once two blocks in a row move by under 0.5 %, so that the
+    * flat top of an overshoot is not taken for the settled tank.
     if amp_now > 0.1
       if abs(amp_now/amp_before - 1) < 5e-3
+        let calm = calm + 1
+      else
+        let calm = 0
+      end
+      if calm >= 2
         let t_settled = check
         break
       end

@@ -29,8 +29,8 @@ Rb2     b2s     band2   1k
 * ------------------------------------------------------------------
 Xcoil   tp tn vcc 0                         tank_coil
 Xcore   tp tn ep en vb vcc 0                vco_core
-Xtail   ep en vbt vbc band3 band2 0         vco_tail
-Xbias   iref vb vbt vbn vbc vcc 0           bias
+Xtail   ep en vbt vbc noref band3 band2 0   vco_tail
+Xbias   iref vb vbt vbn vbc noref vcc 0     bias
 
 * One probe current into each collector, switched per run
 Ip      0       tp      dc 0    ac 0

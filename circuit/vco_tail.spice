@@ -4,7 +4,7 @@
 * The tank resistance grows with frequency, so the current steps down
 * with band3 and band2 to hold the core amplitude.
 
-.subckt vco_tail ep en vbt vbc band3 band2 gnd
+.subckt vco_tail ep en vbt vbc noref band3 band2 gnd
 
 * main legs, about 1.5 mA at 0.54 V across the degeneration
 XQtp    ep      vbt     tep     gnd     npn13G2 Nx=2
@@ -35,6 +35,22 @@ XMs3on  vbx3    band3   vbc     vbc     sg13_hv_pmos w=20u l=0.45u ng=4 as=5.1p 
 XMs3off vbx3    band3   gnd     gnd     sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs2on  vbx2    band2   vbc     vbc     sg13_hv_pmos w=20u l=0.45u ng=4 as=5.1p ad=3.4p ps=26.7u pd=14.8u
 XMs2off vbx2    band2   gnd     gnd     sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* emitter bleed while the reference is absent
+* With the tail off and no path to ground, the core emitters would creep
+* up to the base line less a leakage Vbe. Some 0.13 mA each (5 kohm and
+* the switch) sets the core's Vbe within about 0.1 V of its running
+* value, so the emitters move little when the tail current comes. noref
+* opens the bleed once the reference is present, so it draws nothing
+* while running. The switch sits at the emitter: with the resistor there
+* instead, the resistor and the open switch's drain formed an RC loss
+* that took the core's negative conductance at 13 GHz from 3.20 to
+* 2.82 mS, and a 2 um switch at the emitter still left 3.05 mS; the 1 um
+* switch leaves 3.09 mS (vco_core bench, typical corner).
+XMbp    ep      noref   bp      gnd     sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRbp    bp      gnd     gnd     rhigh w=1u l=3.7u b=0
+XMbn    en      noref   bn      gnd     sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRbn    bn      gnd     gnd     rhigh w=1u l=3.7u b=0
 
 * wiring
 XCwtp   ep      gnd     cparasitic c=2f

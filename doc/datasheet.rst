@@ -22,6 +22,12 @@ nearest a target count by a successive-approximation search. The
 block decap decouples vcc at the tap feed, the bias and the base bypass
 and vdd at the bank drivers and the converter, each branch an rppd in
 series with cap_cmim, so that the package feed sees a resistance.
+Until the reference current has brought the tail's base line up, a
+detector in the bias holds the core safe: it clamps the core's base line
+so that the emitters sit near vcc/2, bleeds the emitters, and holds the
+gate of a cascode between the bias mirror and its pmos diode two diode
+drops above ground, so that the core, the tail and the mirror stand
+under 1.5 V whether the reference comes with the supply or later.
 
 The core, the bank and the varactor are drawn and every bench simulates
 them from their extracted layouts. The tail, bias, buffer, prescaler,
@@ -115,7 +121,7 @@ Quantity            Range               Note
 vcc                 2.25 to 2.75 V      Analog supply
 vdd                 1.08 to 1.32 V      Logic supply
 Temperature         -20 to 85 C
-iref                100 uA              Pushed into the macro
+iref                100 uA              Pushed into the macro, with vcc or any time after
 vtune               0.1 to vdd - 0.1 V  Range over which coverage is judged
 Output load         100 ohm             Differential, between outp and outn
 clk_ref             156.25 MHz          Calibration window of 1024 cycles
@@ -446,7 +452,10 @@ The figures hold within these limits.
   noise sized from .noise, for the first few ns of a run only.
 - The supplies reach the macro through a model of the package feed, 1 nH
   and 0.5 ohm from an ideal source; no bench models the bond wires'
-  mutual coupling or the supply's own noise.
+  mutual coupling or the supply's own noise. The reference current comes
+  from an ideal source, through 0.2 pF on its pin in the startup bench
+  (ramped with vcc, and 10 ns after it in one run) and with no
+  capacitance in the others.
 - Frequencies are read at trap with a 0.9 ps maximum step, where halving
   the step moves the highest frequency by under 0.05 % (step bench). The
   phase-noise bench runs at 1 ps and reads no row's frequency, only its
@@ -456,7 +465,7 @@ The figures hold within these limits.
   goes as the square of the frequency, that scales to some 0.043 % at
   13 GHz, not run.
 - Calibration over five windows (34 us) runs only in the model. The whole
-  circuit runs 45 ns with the counter in d_cosim, counting from 12 to
+  circuit runs 50 ns with the counter in d_cosim, counting from 12 to
   32 ns.
 - The OpenROAD flow uses one extraction rule set for both corners, so only
   the 5 % derate separates their wire delays.

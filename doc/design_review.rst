@@ -366,9 +366,8 @@ another run is named.
        hand, against the budget of 0.35 V).
      - minor
      - A probe on the tail legs' Vce over tune's settled windows.
-     - Row tail_vce. Met, 0.472 V at the slow corner (0.772 V typical, 1.087 V fast). The supply ramp is not covered; the bias
-       mirror's npn13G2 reaches 1.541 V of Vce during it at the fast
-       corner, listed as ramp-vce-bias.
+     - Row tail_vce. Met, 0.472 V at the slow corner (0.772 V typical, 1.087 V fast). The supply ramp is covered by the
+       Vce rows from time 0 (finding 33).
    * - 29
      - The datasheet gave the bank 16 unit cells (the layout has 15 and 2
        dummies), and the README no longer opened with its table of
@@ -407,3 +406,8 @@ another run is named.
      - major
      - vtune held at vhold, from replicas of the varactor pair.
      - Split reach rows: met, 0 of 121 (CI run of 52755d7).
+   * - 33
+     - A reference through 0.2 pF, or 10 ns late, left the tail off while the core emitters followed vcc: 2.58 V on the mirror.
+     - blocker
+     - Reference detector: base-line clamp, emitter bleed, mirror cascode.
+     - vce_peak_divider, vce_peak_late_reference: met.

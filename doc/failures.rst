@@ -540,8 +540,8 @@ bias's xqns1 reaches 1.558 V of Vce near the end of the 1 ns ramp with
 the ideal source, while its base line has not yet risen (band 4,
 one-band tune deck, probes from time 0). With the feed and the
 decoupling it reaches 1.541 V, because the rail rises more slowly. No
-row covers it, because the Vce probes open after the start-up. It is
-not mended here.
+row covered it then, because the Vce probes opened after the start-up;
+section 9 mends it.
 
 **Common mode with the supply inductance.** With the feed and the
 decoupling removed (by hand, on a copy of tune's common-mode .ac, bands
@@ -607,3 +607,97 @@ each slot, and scripts/plots.tcl still looked for the older line with
 phases k/32. The script now reads the new line, checks that it has as
 many values as phases, places each value at (k + 0.5)/32 of a period and
 deletes its data file when it fails.
+
+9 Reference current at power-up
+===============================
+
+**Every npn13G2 between vcc and ground overstressed until the reference
+arrives.** With the reference current through 0.2 pF on its pin, ramped
+with vcc, the startup bench with its probes open from the start of the
+ramp read 2.578 V at the fast corner on the mirror's xqns1, and 2.580 V
+with the reference 10 ns after the supply (signoff sim runs of commit
+01c3524). The core's base line came from vcc alone, so the core
+emitters, which are the tail legs' collectors, rose with vcc while the
+tail, fed from the reference, carried nothing; the mirror's collectors
+hung from the pmos diode to vcc with their base line low. Only an ideal
+reference rising exactly with vcc hid it.
+
+The fix holds the stack in a safe state until the reference is there. A
+detector, an hv nmos on vbt against a vcc/2 divider, drives noref high
+while vbt is low. While noref is high an hv pmos from the base line to a
+vcc divider on a diode clamps vb so that the core emitters sit near
+1.37 V at 2.75 V, inside the window of 1.25 to 1.5 V that the core and
+the tail legs allow with the tail off; switched bleeds of some 0.13 mA
+on the core emitters set the core's Vbe within about 0.1 V of its
+running value, so that the emitters move little when the tail current
+comes; and an hv nmos cascode cuts the mirror's collectors from the
+pmos diode. noref falls
+once the tail carries some 40 % of its current at the fast corner,
+where the tail legs' own degeneration drop takes up the rise of the
+emitters. Three attempts came first, each run in a one-band deck of the
+oscillator at the fast corner and at -20 C with 2.75 V:
+
+- The clamp released by a pmos mirror of the pmos diode, which also
+  gated the cascode: at the slow corner the cascode starved the mirror
+  and the mirror starved the release, and the tank did not start in
+  14 ns.
+- Released by a pmos on the detector's output, which had to follow vcc
+  through the ramp and so carried 120 fF: it fell some 1.5 ns behind
+  the tail current, the tank started on a clamped base line, and the
+  core reached 1.52 to 1.64 V in band 15 and at -20 C.
+- The detector as an npn13G2 with a resistor load: it saturated at the
+  slow corner, drew its base current from vbt and held the tail at
+  two thirds of its current.
+
+With the mend the fast corner reads 1.456 V on a tail leg, xqtp, and
+1.457 V with the late reference (signoff sim runs of startup at the fast
+corner); the start-up time, the emitter bleed's loss, the buffer and the
+base line's settling are taken up in the notes below.
+
+**Emitter bleed as a loss at 13 GHz.** The first bleed put 5 kohm of
+rhigh at each core emitter with its switch to ground: the resistor and
+the open switch's drain formed an RC loss that took the core's negative
+conductance at 13 GHz from 3.20 to 2.82 mS (vco_core bench, typical
+corner), under the row's 2.91 mS. The switch now sits at the emitter
+with the resistor below it; a 2 um switch still left 3.05 mS, and the
+1 um switch leaves 3.09 mS.
+
+**Start-up slowed by the mirror's cascode.** With the cascode's gate
+pulled up through 54 kohm the mirror, and with it vbn and vbc, came
+about 2 ns after vbt, and t90 rose to 14.7 ns at the fast corner (count
+window at 12 ns). With 8 kohm t90 was 9.4 to 10.8 ns, but vbn still
+waited for the detector, and in tune band 15 at the slow corner had not
+settled in its first window (amplitude 1.9 % apart in its two halves).
+With the cascode's gate resting at half vcc instead, the mirror
+saturated at the slow corner and drew its base current from vbt, and
+band 15 was 5.2 % apart. The gate now rests on two diodes, some 1.45 V
+hot and 1.85 V cold, so that the mirror conducts as soon as vbt rises
+and its collectors stay under about 1.1 V at 2.75 V.
+
+**tune took an overshoot's top for the settled tank.** With the
+detector the tank of band 15 at the slow corner rises faster and
+overshoots a little (t90 3.3 ns against 4.0 ns). tune declared a band
+settled when one 0.5 ns block moved by under 0.5 %, which the flat top
+of the overshoot met at 4.5 ns; its first window then read the amplitude
+2.3 % apart in its halves and gave no frequency, so that the coverage
+rows had no value at the slow corner. A band is now settled once two
+blocks in a row move by under 0.5 %; band 15 then settles later and
+every window holds (signoff sim of tune at the slow corner).
+
+**Output buffer over 1.5 V while its bias arrives.** Read from the start
+of the ramp, the buffer's pair reaches 1.67 V at the slow corner and
+1.53 V at the typical corner, with the reference through 0.2 pF, both
+on the old bias (1.675 V at the slow corner) and on the mended one. Its
+bases sit 50 mV below vcc, so with a partial tail current the pair's
+emitters are two nearly full Vbe below vcc while the collectors have
+not yet dropped by the load. With an ideal reference vbn rises within
+the supply ramp, which is why no earlier run saw it. Not mended here;
+listed under the rows vce_peak_whole and vce_peak_cold_high_whole.
+
+**Base line settling behind the reference.** base_settling, 10 mV from
+the start of the ramp, read 1.5 ns with an ideal reference and now 6 to
+7.6 ns: the base line now waits for the reference, which through
+0.2 pF passes the release level at 3 to 4.5 ns, and the clamp switch
+conducts a little until vbt is within a few per cent of its final
+value. Listed.
+
