@@ -630,11 +630,10 @@ vcc divider on a diode clamps vb so that the core emitters sit near
 the tail legs allow with the tail off; switched bleeds of some 0.13 mA
 on the core emitters set the core's Vbe within about 0.1 V of its
 running value, so that the emitters move little when the tail current
-comes; and an hv nmos cascode cuts the mirror's collectors from the
-pmos diode. noref falls
-once the tail carries some 40 % of its current at the fast corner,
-where the tail legs' own degeneration drop takes up the rise of the
-emitters. Three attempts came first, each run in a one-band deck of the
+comes; and an hv nmos cascode between the mirror and the pmos diode
+holds the mirror's collectors low. noref falls once the tail carries
+some 40 % of its current at the fast corner, where the tail legs' own
+degeneration drop takes up the rise of the emitters. Three attempts came first, each run in a one-band deck of the
 oscillator at the fast corner and at -20 C with 2.75 V:
 
 - The clamp released by a pmos mirror of the pmos diode, which also
@@ -650,8 +649,7 @@ oscillator at the fast corner and at -20 C with 2.75 V:
   two thirds of its current.
 
 With the mend the fast corner reads 1.456 V on a tail leg, xqtp, and
-1.457 V with the late reference (signoff sim runs of startup at the fast
-corner); the start-up time, the emitter bleed's loss, the buffer and the
+1.456 V with the late reference (CI run of commit ac38900); the start-up time, the emitter bleed's loss, the buffer and the
 base line's settling are taken up in the notes below.
 
 **Emitter bleed as a loss at 13 GHz.** The first bleed put 5 kohm of
@@ -660,7 +658,13 @@ the open switch's drain formed an RC loss that took the core's negative
 conductance at 13 GHz from 3.20 to 2.82 mS (vco_core bench, typical
 corner), under the row's 2.91 mS. The switch now sits at the emitter
 with the resistor below it; a 2 um switch still left 3.05 mS, and the
-1 um switch leaves 3.09 mS.
+1 um switch 3.09 mS at the typical corner. Only the typical corner was
+run before CI: the two-core CI run of commit ac38900 failed on
+core_gneg_ms at the fast corner, 2.790 mS against 2.91. With 0.5 um
+switches the fast corner reads 2.844 mS and without the bleed 2.933 mS
+(signoff sim of vco_core), so no switch at the emitter fits; the row is
+listed until the bleed leaves the emitters and the start-up stress is
+run again without it.
 
 **Start-up slowed by the mirror's cascode.** With the cascode's gate
 pulled up through 54 kohm the mirror, and with it vbn and vbc, came
@@ -685,18 +689,19 @@ blocks in a row move by under 0.5 %; band 15 then settles later and
 every window holds (signoff sim of tune at the slow corner).
 
 **Output buffer over 1.5 V while its bias arrives.** Read from the start
-of the ramp, the buffer's pair reaches 1.67 V at the slow corner and
-1.53 V at the typical corner, with the reference through 0.2 pF, both
-on the old bias (1.675 V at the slow corner) and on the mended one. Its
+of the ramp, the buffer's pair reaches 1.673 V at the slow corner and
+1.525 V at the typical corner with the reference through 0.2 pF (CI run
+of commit ac38900), and 1.675 V at the slow corner on the bias before
+the detector (a 14 ns cut of the startup deck). Its
 bases sit 50 mV below vcc, so with a partial tail current the pair's
 emitters are two nearly full Vbe below vcc while the collectors have
-not yet dropped by the load. With an ideal reference vbn rises within
-the supply ramp, which is why no earlier run saw it. Not mended here;
-listed under the rows vce_peak_whole and vce_peak_cold_high_whole.
+not yet dropped by the load. Earlier runs did not see it, because their
+probes opened after the start-up. Not mended here; listed under the rows
+vce_peak_whole and vce_peak_cold_high_whole.
 
 **Base line settling behind the reference.** base_settling, 10 mV from
-the start of the ramp, read 1.5 ns with an ideal reference and now 6 to
-7.6 ns: the base line now waits for the reference, which through
+the start of the ramp, read 1.5 ns with an ideal reference and now 5.4
+to 6.6 ns (CI run of commit ac38900): the base line now waits for the reference, which through
 0.2 pF passes the release level at 3 to 4.5 ns, and the clamp switch
 conducts a little until vbt is within a few per cent of its final
 value. Listed.

@@ -78,7 +78,7 @@ the faults met on the way. A row not met is listed in signoff/pending with
 its best figure, and CI prints that list.
 
 The main results at the three corners are below, from the CI run of
-2026-12-25 on commit 52755d7 (`.ci/run` on a clean clone, pinned to two
+2026-12-25 on commit ac38900 (`.ci/run` on a clean clone, pinned to two
 cores). The core, bank and varactor are simulated from their extracted
 layouts (capacitance only), the other blocks from their schematics, all
 fed through the supply model; frequencies are read where halving the time
@@ -88,24 +88,30 @@ vcc 2.75 V with vdd 1.08 V at the fast corner.
 
 | Figure                                   | Typical  | Slow     | Fast     | Limit         | Source                |
 |------------------------------------------|----------|----------|----------|---------------|-----------------------|
-| Lowest frequency, band 0 at 0.1 V (GHz)  | 11.704   | 11.238   | 12.259   | at most 12.4  | extracted             |
-| Highest frequency, band 15 (GHz)         | 14.411   | 13.916   | 14.971   | at least 13.6 | extracted             |
+| Lowest frequency, band 0 at 0.1 V (GHz)  | 11.702   | 11.237   | 12.257   | at most 12.4  | extracted             |
+| Highest frequency, band 15 (GHz)         | 14.409   | 13.915   | 14.968   | at least 13.6 | extracted             |
 | Band overlap (%)                         | 41.9     | 38.5     | 45.5     | at least 20   | extracted             |
-| Phase noise at 1 MHz, estimate (dBc/Hz)  | -102.27  | -102.24  | -102.68  | at most -95   | extracted, estimate   |
-| Output swing into 100 ohm (mVpp)         | 478.5    | 430.8    | 505.0    | at least 300  | extracted             |
-| Core amplitude over the bands (V)        | 0.420 to 0.505 | 0.346 to 0.476 | 0.445 to 0.542 | 0.4 to 0.5 | extracted, unmet |
-| Start-up time, whole circuit (ns)        | 5.53     | 6.19     | 5.06     | at most 20    | extracted             |
-| Power (mW)                               | 75.4     |          |          | at most 110   | extracted             |
-| Calibration error, 8 targets (band steps)| 0.405    | 0.451    | 0.464    | at most 1     | model                 |
-| Calibration error, 121 targets (steps)   | 0.518    | 0.496    | 0.536    | at most 1     | model                 |
+| Phase noise at 1 MHz, estimate (dBc/Hz)  | -102.33  | -102.21  | -102.74  | at most -95   | extracted, estimate   |
+| Output swing into 100 ohm (mVpp)         | 479.1    | 428.5    | 505.7    | at least 300  | extracted             |
+| Core amplitude over the bands (V)        | 0.423 to 0.507 | 0.345 to 0.475 | 0.447 to 0.547 | 0.4 to 0.5 | extracted, unmet |
+| Start-up time, whole circuit (ns)        | 9.00     | 10.25    | 8.35     | at most 20    | extracted             |
+| Power (mW)                               | 75.7     |          |          | at most 110   | extracted             |
+| Calibration error, 8 targets (band steps)| 0.423    | 0.533    | 0.494    | at most 1     | model                 |
+| Calibration error, 121 targets (steps)   | 0.506    | 0.518    | 0.516    | at most 1     | model                 |
 | Targets out of reach, 121, supplies apart|          | 0        | 0        | 0             | model                 |
-| Model against transistors (%)            | 0.558    | 0.460    | 0.605    | at most 1     | model and extracted   |
-| Divide ratio, whole circuit              | 63.9985  | 63.9992  | 64.0034  | 63.9 to 64.1  | extracted             |
-| npn13G2 Vce peak, tuning (V)             | 1.367    | 1.342    | 1.402    | at most 1.5   | extracted             |
-| sg13_lv peak, tuning (V)                 | 1.238    | 1.217    | 1.3265   | at most 1.32  | extracted, unmet      |
+| Model against transistors (%)            | 0.557    | 0.459    | 0.604    | at most 1     | model and extracted   |
+| Divide ratio, whole circuit              | 64.0020  | 64.0024  | 64.0041  | 63.9 to 64.1  | extracted             |
+| npn13G2 Vce peak, tuning (V)             | 1.369    | 1.342    | 1.402    | at most 1.5   | extracted             |
+| npn13G2 Vce peak, whole run (V)          | 1.525    | 1.673    | 1.456    | at most 1.5   | extracted, unmet      |
+| sg13_lv peak, tuning (V)                 | 1.239    | 1.216    | 1.3264   | at most 1.32  | extracted, unmet      |
 
 The amplitude window, the start-up margin and the sg13_lv peak at the fast
-corner are unmet and listed with their reasons in signoff/pending.
+corner are unmet and listed with their reasons in signoff/pending. The
+whole-run Vce peak is read from the start of the 1 ns supply ramp with
+the reference current through 0.2 pF; it holds at the fast corner, the
+specification's condition (1.456 V, and 1.456 V with the reference 10 ns
+late), and is missed at the typical and slow corners by the output
+buffer while its bias arrives, listed.
 
 ## 4 Tools
 
