@@ -9,8 +9,8 @@
 * every npn13G2 between vcc and ground would stand off what the base
 * line and the pmos diode leave it. noref is high until the reference
 * has brought vbt up; while it is high the base line is clamped so that
-* the core emitters sit near vcc/2, the emitters are bled, and the
-* mirror's collectors are cut from the pmos diode.
+* the core emitters sit near vcc/2, the emitters are bled, and a cascode
+* holds the mirror's collectors low.
 
 .subckt bias iref vb vbt vbn vbc noref vcc gnd
 
@@ -33,11 +33,12 @@ XQrep   vb      vb      erep    gnd     npn13G2 Nx=1
 XRrs    erep    gnd     gnd     rppd w=1u l=52.8u b=0
 
 * reference detector
-* noref is vcc/2 from an 80 kohm pair while vbt is low, and XMdet pulls
-* it under the switches' threshold once vbt passes about 1.0 V at the
-* fast corner, where the tail carries some 40 % of its current. Held at
-* vcc/2 it keeps XMsw and the bleed switches on with 0.8 V or more of
-* overdrive. XCha keeps it above 0.6 vcc during the 1 ns ramp, so that
+* noref is vcc/2 from a pair of 30 kohm while vbt is low, and XMdet
+* (5/1 um, which sets the threshold) pulls it under the switches'
+* threshold once vbt passes about 1.0 to 1.07 V at the fast corner, where
+* the tail carries some 40 to 60 % of its current (operating-point sweep
+* of the reference current). Held at vcc/2 it keeps XMsw and the bleed
+* switches on. XCha couples it up with vcc during the 1 ns ramp, so that
 * the clamp holds from the start.
 XRha    vcc     noref   gnd     rhigh w=1u l=21.7u b=0
 XRhb    noref   gnd     gnd     rhigh w=1u l=21.7u b=0
@@ -47,7 +48,7 @@ XMdet   noref   vbt     gnd     gnd     sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1
 * base-line clamp while the reference is absent
 * vclamp is a vcc divider on a diode, 0.23 (vcc - Vbe) + Vbe, so that the
 * clamp's level rises with Vbe when cold as the core's Vbe does. XMsk
-* follows it by one pmos Vsg and holds vb near 2.05 V at the fast corner
+* follows it by one pmos Vsg and holds vb near 2.07 V at the fast corner
 * at 2.75 V, which puts the bled core emitters near 1.37 V, inside the
 * window that both the core (vcc - 1.5 V) and the tail legs (1.5 V) allow
 * while the tail is off. XCg1 and XCg3 set the same ratio during the
@@ -63,11 +64,13 @@ XMsk    sink    vclamp  vb      vb      sg13_hv_pmos w=40u l=0.45u ng=8 as=9.1p 
 XMsw    sink    noref   gnd     gnd     sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * mirror cascode
-* refok is vcc once noref has fallen, and XMcas is then a closed switch
-* (40 mV at 200 uA) between the pmos diode and the mirror. While the
-* reference is absent XMinv pulls refok down to two diodes, some 1.45 V
-* hot and 1.85 V cold, so that the mirror's collectors stay under about
-* 1.1 V at the fast corner, and yet the mirror conducts as soon as vbt
+* refok is vcc once noref has fallen, and XMcas (40/0.5 um) is then a
+* closed switch between the pmos diode and the mirror, some 20 mV at the
+* slow corner's 200 uA. While the reference is absent XMinv (8/0.5 um,
+* enough to hold refok on the diodes against XRhp) pulls refok down to
+* two diodes, some 1.45 V hot and 1.85 V cold, so that the mirror's
+* collectors stay under about 1.2 V (1.17 V in the one-band deck at the
+* fast corner and -20 C), and yet the mirror conducts as soon as vbt
 * rises: the pmos diode, and with it vbn and vbc, then start with the
 * reference, as they did without the cascode. With refok pulled to
 * ground the mirror's open collectors drew their emitter current from

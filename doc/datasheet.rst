@@ -26,8 +26,11 @@ Until the reference current has brought the tail's base line up, a
 detector in the bias holds the core safe: it clamps the core's base line
 so that the emitters sit near vcc/2, bleeds the emitters, and holds the
 gate of a cascode between the bias mirror and its pmos diode two diode
-drops above ground, so that the core, the tail and the mirror stand
-under 1.5 V whether the reference comes with the supply or later.
+drops above ground. With the reference through 0.2 pF, with the supply
+or 10 ns after it, the core, the tail and the mirror then stand under
+1.5 V at the fast corner (1.456 V, startup bench, CI run of commit
+ac38900); the output buffer does not, at the typical and slow corners
+(design failures, section 9; listed).
 
 The core, the bank and the varactor are drawn and every bench simulates
 them from their extracted layouts. The tail, bias, buffer, prescaler,
@@ -121,7 +124,7 @@ Quantity            Range               Note
 vcc                 2.25 to 2.75 V      Analog supply
 vdd                 1.08 to 1.32 V      Logic supply
 Temperature         -20 to 85 C
-iref                100 uA              Pushed into the macro, with vcc or any time after
+iref                100 uA              Pushed in; benches: with vcc, and 10 ns after
 vtune               0.1 to vdd - 0.1 V  Range over which coverage is judged
 Output load         100 ohm             Differential, between outp and outn
 clk_ref             156.25 MHz          Calibration window of 1024 cycles

@@ -410,4 +410,4 @@ another run is named.
      - A reference through 0.2 pF, or 10 ns late, left the tail off while the core emitters followed vcc: 2.58 V on the mirror.
      - blocker
      - Reference detector: base-line clamp, emitter bleed, mirror cascode.
-     - vce_peak_divider, vce_peak_late_reference: met.
+     - vce_peak_divider, vce_peak_late_reference: met, 1.456 V (CI run of ac38900).

@@ -34,7 +34,8 @@ the same way on 2026-12-25 from 16:08:56, took 83 min 28 s and
 155.5 CPU-min and failed: vco_core's core_gneg_ms at the fast corner,
 2.790 mS against 2.91, was off the pending list (design failures,
 section 9, "Emitter bleed as a loss at 13 GHz"); sacvco and cap_bank
-ended SIGNOFF OPEN with every other failure listed. In it tune took
+ended SIGNOFF OPEN with every other failure listed, varactor SIGNOFF
+PASS, and the planted faults were caught (3 of 3, 740 s). In it tune took
 50.2 min, startup 31.0 min for its six runs (the reference 10 ns late
 added one, and the run is 50 ns long), pnoise 19.0, model 22.3,
 prescaler 6.7, osc1 4.6, step 1.2 and buffer 0.3 min, summed elapsed

@@ -79,7 +79,8 @@ its best figure, and CI prints that list.
 
 The main results at the three corners are below, from the CI run of
 2026-12-25 on commit ac38900 (`.ci/run` on a clean clone, pinned to two
-cores). The core, bank and varactor are simulated from their extracted
+cores), which failed on one row off the pending list, vco_core's
+core_gneg_ms at the fast corner (2.790 mS against 2.91), since listed. The core, bank and varactor are simulated from their extracted
 layouts (capacitance only), the other blocks from their schematics, all
 fed through the supply model; frequencies are read where halving the time
 step moves them by under 0.05 %. The last calibration row is taken with
@@ -111,7 +112,8 @@ whole-run Vce peak is read from the start of the 1 ns supply ramp with
 the reference current through 0.2 pF; it holds at the fast corner, the
 specification's condition (1.456 V, and 1.456 V with the reference 10 ns
 late), and is missed at the typical and slow corners by the output
-buffer while its bias arrives, listed.
+buffer while its bias arrives, listed. The whole-circuit start-up time
+is also taken with the reference through 0.2 pF.
 
 ## 4 Tools
 
