@@ -32,6 +32,14 @@ Xcore   tp tn ep en vb vcc 0                vco_core
 Xtail   ep en vbt vbc noref band3 band2 0   vco_tail
 Xbias   iref vb vbt vbn vbc noref vcc 0     bias
 
+* Reference detector's output, held low only for the runs with the core off
+* With the reference current removed the detector would clamp the base
+* line and switch the emitter bleeds on, so that the core would carry the
+* bleed current and its own negative conductance would be taken off with
+* the off state. The off runs hold noref at ground instead, which leaves
+* the core with no current at all, as the off state means.
+Rnhold  noref   0       1e12
+
 * One probe current into each collector, switched per run
 Ip      0       tp      dc 0    ac 0
 In      0       tn      dc 0    ac 0
@@ -74,6 +82,7 @@ ac lin 1 13g 13g
 set on2 = $curplot
 
 alter @iref[dc] = 0
+alter @rnhold[resistance] = 1
 alter @inr[acmag] = 0
 ac lin 1 13g 13g
 set off2 = $curplot

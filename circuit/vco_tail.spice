@@ -40,16 +40,11 @@ XMs2off vbx2    band2   gnd     gnd     sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p 
 * With the tail off and no path to ground, the core emitters would creep
 * up to the base line less a leakage Vbe. Some 0.13 mA each (5 kohm and
 * the switch, an estimate, not a run) sets the core's Vbe within about
-* 0.1 V of its running
-* value, so the emitters move little when the tail current comes. noref
-* opens the bleed once the reference is present, so it draws nothing
-* while running. The switch sits at the emitter: with the resistor there
-* instead, the resistor and the open switch's drain formed an RC loss
-* that took the core's negative conductance at 13 GHz from 3.20 to
-* 2.82 mS, and a 2 um switch at the emitter still left 3.05 mS; the 1 um
-* switch leaves 3.09 mS (vco_core bench, typical corner), but 2.79 mS at
-* the fast corner, under the row's 2.91 (listed; the bleed is to leave
-* the emitters).
+* 0.1 V of its running value, so the emitters move little when the tail
+* current comes. noref opens the bleed once the reference is present, so
+* it draws nothing while running; the open 1 um switch leaves the core's
+* negative conductance at 13 GHz as it is without the bleed (vco_core
+* bench, the three corners).
 XMbp    ep      noref   bp      gnd     sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRbp    bp      gnd     gnd     rhigh w=1u l=3.7u b=0
 XMbn    en      noref   bn      gnd     sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -649,22 +649,26 @@ oscillator at the fast corner and at -20 C with 2.75 V:
   two thirds of its current.
 
 With the mend the fast corner reads 1.456 V on a tail leg, xqtp, and
-1.456 V with the late reference (CI run of commit ac38900); the start-up time, the emitter bleed's loss, the buffer and the
-base line's settling are taken up in the notes below.
+1.456 V with the late reference (CI run of commit ac38900); the start-up
+time, the vco_core bench's off state, the buffer and the base line's
+settling are taken up in the notes below.
 
-**Emitter bleed as a loss at 13 GHz.** The first bleed put 5 kohm of
-rhigh at each core emitter with its switch to ground: the resistor and
-the open switch's drain formed an RC loss that took the core's negative
-conductance at 13 GHz from 3.20 to 2.82 mS (vco_core bench, typical
-corner), under the row's 2.91 mS. The switch now sits at the emitter
-with the resistor below it; a 2 um switch still left 3.05 mS, and the
-1 um switch 3.09 mS at the typical corner. Only the typical corner was
-run before CI: the two-core CI run of commit ac38900 failed on
-core_gneg_ms at the fast corner, 2.790 mS against 2.91. With 0.5 um
-switches the fast corner reads 2.844 mS and without the bleed 2.933 mS
-(signoff sim of vco_core), so no switch at the emitter fits; the row is
-listed until the bleed leaves the emitters and the start-up stress is
-run again without it.
+**vco_core bench's off state with the emitter bleed.** The bench takes
+the core's negative conductance as its admittance with the reference less
+that with the reference removed. With the detector, removing the
+reference switches the emitter bleeds on, so the off state was a core
+carrying the bleed current, and its negative conductance was subtracted
+with it: 2.790 mS at the fast corner against the row's 2.91 (CI run of
+commit ac38900). It was taken for a loss of the bleed at 13 GHz, and the
+bleed was moved and narrowed on figures read with that same off state
+(2.82 mS at typical with the resistor at the emitter, 3.05 and 3.09 mS
+with 2 um and 1 um switches). With the switches' gates on an ideal source
+at noref's running level, 0.326 V, the fast corner read 2.933 mS, as
+without the bleed. The off runs now hold noref at ground, which leaves
+the core with no current: 2.933, 3.195 and 3.374 mS at the fast,
+typical and slow corners with the bleed, against 2.933, 3.195 and
+3.375 mS without it (signoff sim of vco_core). The arrangement with the
+resistor at the emitter was not run again.
 
 **Start-up slowed by the mirror's cascode.** With the cascode's gate
 pulled up through 54 kohm the mirror, and with it vbn and vbc, came

@@ -33,7 +33,7 @@ The later two-core run of commit ac38900 (the reference detector),
 the same way on 2026-12-25 from 16:08:56, took 83 min 28 s and
 155.5 CPU-min and failed: vco_core's core_gneg_ms at the fast corner,
 2.790 mS against 2.91, was off the pending list (design failures,
-section 9, "Emitter bleed as a loss at 13 GHz"); sacvco and cap_bank
+section 9, "vco_core bench's off state with the emitter bleed"); sacvco and cap_bank
 ended SIGNOFF OPEN with every other failure listed, varactor SIGNOFF
 PASS, and the planted faults were caught (3 of 3, 740 s). In it tune took
 50.2 min, startup 31.0 min for its six runs (the reference 10 ns late
