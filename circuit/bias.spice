@@ -24,6 +24,18 @@ XRref   eref    gnd     gnd     rppd w=1u l=24.7u b=0
 * no filter capacitor, which with 0.6 pF held the tails off for 10 ns.
 XRf     iref    vbt     gnd     rppd w=1u l=3.6u b=0
 
+* start-up kick
+* While vcc ramps, XCk couples the reference node up towards one Vbe, so
+* that the reference diode and the tail conduct from the end of the
+* 1 ns ramp instead of once the reference current alone has charged the
+* pin's capacitance. The detector then releases the base-line clamp
+* some 2 ns earlier: in a one-band deck of the oscillator with 0.2 pF on
+* the pin, the base line settled within 10 mV in 4.1, 3.4 and 3.2 ns at
+* the fast, typical and slow corners, against 6.6, 5.6 and 5.3 ns
+* without it. The diode takes any excess when the pin carries little
+* capacitance. At 1 MHz it is some 1 Mohm from vcc to a node of 7 kohm.
+XCk     iref    vcc     cap_cmim w=10u l=10u
+
 * replica base bias
 * The replica current is set by a resistor and not by a mirror, so the
 * core emitter sits at 6/7 of (vcc - Vbe), 1.40 V at the typical corner. The tail then keeps its Vce at

@@ -26,7 +26,9 @@ Until the reference current has brought the tail's base line up, a
 detector in the bias holds the core safe: it clamps the core's base line
 so that the emitters sit near vcc/2, bleeds the emitters, and holds the
 gate of a cascode between the bias mirror and its pmos diode two diode
-drops above ground. With the reference through 0.2 pF, with the supply
+drops above ground. A MIM from vcc to the reference node kicks that
+node up during the supply ramp, so that the reference diode conducts
+from the end of the ramp. With the reference through 0.2 pF, with the supply
 or 10 ns after it, the core, the tail and the mirror then stand under
 1.5 V at the fast corner (1.456 V, startup bench, CI run of commit
 ac38900); the output buffer does not, at the typical and slow corners

@@ -409,5 +409,5 @@ another run is named.
    * - 33
      - A reference through 0.2 pF, or 10 ns late, left the tail off while the core emitters followed vcc: 2.58 V on the mirror.
      - blocker
-     - Reference detector: base-line clamp, emitter bleed, mirror cascode.
+     - Reference detector: base-line clamp, emitter bleed, mirror cascode; a start-up kick on the reference node.
      - vce_peak_divider, vce_peak_late_reference: met, 1.456 V (CI run of ac38900).

@@ -704,9 +704,21 @@ probes opened after the start-up. Not mended here; listed under the rows
 vce_peak_whole and vce_peak_cold_high_whole.
 
 **Base line settling behind the reference.** base_settling, 10 mV from
-the start of the ramp, read 1.5 ns with an ideal reference and now 5.4
-to 6.6 ns (CI run of commit ac38900): the base line now waits for the reference, which through
-0.2 pF passes the release level at 3 to 4.5 ns, and the clamp switch
-conducts a little until vbt is within a few per cent of its final
-value. Listed.
-
+the start of the ramp, read 1.4 to 1.5 ns with an ideal reference and
+5.41, 5.74 and 6.60 ns at the slow, typical and fast corners with the
+detector (CI run of commit ac38900), against 5 ns. The base line now
+waits for the reference, and the reference current alone took some 2 ns
+to charge the pin's 0.2 pF up to the reference diode's Vbe before any
+tail current flowed; the detector then released the clamp gradually as
+vbt crept to its final value, and the base line followed it. A first
+attempt, a second detector transistor in series with one on the
+released side of the detector's inverter, so that the release would
+snap, changed nothing (6.57 ns at fast in a one-band deck of the
+oscillator): that inverter trips only once noref is nearly down. The fix
+is a start-up kick, a 10 by 10 um MIM from vcc to the reference node,
+which couples the node up towards one Vbe during the 1 ns ramp: 4.10,
+3.51 and 3.29 ns at the fast, typical and slow corners (signoff sim of
+startup), and t90 fell from 8.4 to 10.2 ns to 6.5 to 9.8 ns. With a
+6 or 8 um MIM the fast corner read 5.87 and 5.12 ns (one-band deck). With
+no capacitance on the pin the diode takes the excess: the tail legs
+read 1.378 V at fast in the one-band deck.
