@@ -30,8 +30,9 @@ drops above ground. A MIM from vcc to the reference node kicks that
 node up during the supply ramp, so that the reference diode conducts
 from the end of the ramp. With the reference through 0.2 pF, with the supply
 or 10 ns after it, the core, the tail and the mirror then stand under
-1.5 V at the fast corner (1.456 V, startup bench, CI run of commit
-ac38900); the output buffer does not, at the typical and slow corners
+1.5 V at the fast corner (1.440 V, and 1.432 V with the reference 10 ns
+late, startup bench, CI run of commit d042747); the output buffer does
+not, at the typical and slow corners
 (design failures, section 9; listed).
 
 The core, the bank and the varactor are drawn and every bench simulates
@@ -148,7 +149,7 @@ fast      ff       2.75 V  1.32 V  85 C    bcs
 The tables below give every row at each corner with its limit, the margin
 at the worst corner (negative where the row is missed) and the source of
 its figures. They are generated from the sign-off values of the CI run of
-2026-12-25 on commit 52755d7, pinned to two cores, and included here. Source (1) means that the core, the bank and the varactor
+2026-12-25 on commit d042747, pinned to two cores, and included here. Source (1) means that the core, the bank and the varactor
 are simulated from their extracted layouts (capacitance only) and the
 tail, bias, coil, buffer and prescaler from their schematics with
 estimated wire loads. A missed row is listed in the pending list with its
@@ -157,10 +158,10 @@ reason and best figure.
 .. include:: datasheet_rows.rst
 
 The four planted faults are caught in the same run. Cf1 and Cf2 exchanged
-in the core take the one-band amplitude to 0.196 to 0.252 V
+in the core take the one-band amplitude to 0.195 to 0.252 V
 (one_band_amplitude_low). One Cf2 drawn at another size fails the core's
 LVS. Bank bit 3 drawn and written with four units instead of eight takes
-the calibration error to 6.19 band steps at the fast corner
+the calibration error to 6.32 band steps at the fast corner
 (model_calibration). A search that keeps a bit when the count is above
 the target fails the logic bench.
 
@@ -487,7 +488,8 @@ of section 4.
 .. image:: plots/startup_typical.png
 
 The plots are generated files. scripts/plots.tcl makes them with gnuplot
-from the run folders that `make signoff` leaves, and the pictures of the
+from the run folders that `make signoff` leaves, here those of the CI run
+of 2026-12-25 on commit d042747, and the pictures of the
 drawn blocks come from scripts/layout_png.py (`make plots`). The row
 tables of section 4 come from scripts/datasheet_rows.tcl (`make
 datasheet`).

@@ -407,7 +407,7 @@ another run is named.
      - vtune held at vhold, from replicas of the varactor pair.
      - Split reach rows: met, 0 of 121 (CI run of 52755d7).
    * - 33
-     - A reference through 0.2 pF, or 10 ns late, left the tail off while the core emitters followed vcc: 2.58 V on the mirror.
+     - Reference through 0.2 pF or 10 ns late: tail off, emitters followed vcc; 2.58 V on the mirror.
      - blocker
-     - Reference detector: base-line clamp, emitter bleed, mirror cascode; a start-up kick on the reference node.
-     - vce_peak_divider, vce_peak_late_reference: met, 1.456 V (CI run of ac38900).
+     - Reference detector (base clamp, emitter bleed, mirror cascode); start-up kick on the reference node.
+     - Met: 1.440 V, 1.432 V late (CI run of d042747).

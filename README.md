@@ -78,9 +78,8 @@ the faults met on the way. A row not met is listed in signoff/pending with
 its best figure, and CI prints that list.
 
 The main results at the three corners are below, from the CI run of
-2026-12-25 on commit ac38900 (`.ci/run` on a clean clone, pinned to two
-cores), which failed on one row off the pending list, vco_core's
-core_gneg_ms at the fast corner (2.790 mS against 2.91), since listed. The core, bank and varactor are simulated from their extracted
+2026-12-25 on commit d042747 (`.ci/run` on a clean clone, pinned to two
+cores). The core, bank and varactor are simulated from their extracted
 layouts (capacitance only), the other blocks from their schematics, all
 fed through the supply model; frequencies are read where halving the time
 step moves them by under 0.05 %. The last calibration row is taken with
@@ -90,27 +89,27 @@ vcc 2.75 V with vdd 1.08 V at the fast corner.
 | Figure                                   | Typical  | Slow     | Fast     | Limit         | Source                |
 |------------------------------------------|----------|----------|----------|---------------|-----------------------|
 | Lowest frequency, band 0 at 0.1 V (GHz)  | 11.702   | 11.237   | 12.257   | at most 12.4  | extracted             |
-| Highest frequency, band 15 (GHz)         | 14.409   | 13.915   | 14.968   | at least 13.6 | extracted             |
+| Highest frequency, band 15 (GHz)         | 14.409   | 13.914   | 14.968   | at least 13.6 | extracted             |
 | Band overlap (%)                         | 41.9     | 38.5     | 45.5     | at least 20   | extracted             |
-| Phase noise at 1 MHz, estimate (dBc/Hz)  | -102.33  | -102.21  | -102.74  | at most -95   | extracted, estimate   |
-| Output swing into 100 ohm (mVpp)         | 479.1    | 428.5    | 505.7    | at least 300  | extracted             |
-| Core amplitude over the bands (V)        | 0.423 to 0.507 | 0.345 to 0.475 | 0.447 to 0.547 | 0.4 to 0.5 | extracted, unmet |
-| Start-up time, whole circuit (ns)        | 9.00     | 10.25    | 8.35     | at most 20    | extracted             |
+| Phase noise at 1 MHz, estimate (dBc/Hz)  | -102.32  | -102.21  | -102.71  | at most -95   | extracted, estimate   |
+| Output swing into 100 ohm (mVpp)         | 479.4    | 428.5    | 507.0    | at least 300  | extracted             |
+| Core amplitude over the bands (V)        | 0.423 to 0.507 | 0.345 to 0.475 | 0.448 to 0.547 | 0.4 to 0.5 | extracted, unmet |
+| Start-up time, whole circuit (ns)        | 7.71     | 9.84     | 6.50     | at most 20    | extracted             |
 | Power (mW)                               | 75.7     |          |          | at most 110   | extracted             |
-| Calibration error, 8 targets (band steps)| 0.423    | 0.533    | 0.494    | at most 1     | model                 |
-| Calibration error, 121 targets (steps)   | 0.506    | 0.518    | 0.516    | at most 1     | model                 |
+| Calibration error, 8 targets (band steps)| 0.425    | 0.468    | 0.512    | at most 1     | model                 |
+| Calibration error, 121 targets (steps)   | 0.542    | 0.514    | 0.525    | at most 1     | model                 |
 | Targets out of reach, 121, supplies apart|          | 0        | 0        | 0             | model                 |
 | Model against transistors (%)            | 0.557    | 0.459    | 0.604    | at most 1     | model and extracted   |
-| Divide ratio, whole circuit              | 64.0020  | 64.0024  | 64.0041  | 63.9 to 64.1  | extracted             |
-| npn13G2 Vce peak, tuning (V)             | 1.369    | 1.342    | 1.402    | at most 1.5   | extracted             |
-| npn13G2 Vce peak, whole run (V)          | 1.525    | 1.673    | 1.456    | at most 1.5   | extracted, unmet      |
-| sg13_lv peak, tuning (V)                 | 1.239    | 1.216    | 1.3264   | at most 1.32  | extracted, unmet      |
+| Divide ratio, whole circuit              | 63.9988  | 64.0000  | 64.0031  | 63.9 to 64.1  | extracted             |
+| npn13G2 Vce peak, tuning (V)             | 1.369    | 1.341    | 1.402    | at most 1.5   | extracted             |
+| npn13G2 Vce peak, whole run (V)          | 1.546    | 1.670    | 1.440    | at most 1.5   | extracted, unmet      |
+| sg13_lv peak, tuning (V)                 | 1.240    | 1.216    | 1.3292   | at most 1.32  | extracted, unmet      |
 
 The amplitude window, the start-up margin and the sg13_lv peak at the fast
 corner are unmet and listed with their reasons in signoff/pending. The
 whole-run Vce peak is read from the start of the 1 ns supply ramp with
 the reference current through 0.2 pF; it holds at the fast corner, the
-specification's condition (1.456 V, and 1.456 V with the reference 10 ns
+specification's condition (1.440 V, and 1.432 V with the reference 10 ns
 late), and is missed at the typical and slow corners by the output
 buffer while its bias arrives, listed. The whole-circuit start-up time
 is also taken with the reference through 0.2 pF.
