@@ -714,7 +714,8 @@ vbt crept to its final value, and the base line followed it. A first
 attempt, a second detector transistor in series with one on the
 released side of the detector's inverter, so that the release would
 snap, changed nothing (6.57 ns at fast in a one-band deck of the
-oscillator): that inverter trips only once noref is nearly down. The fix
+oscillator); the likely cause, not read from its waveforms, is that the
+inverter's output rises only once noref is nearly down. The fix
 is a start-up kick, a 10 by 10 um MIM from vcc to the reference node,
 which couples the node up towards one Vbe during the 1 ns ramp: 4.10,
 3.51 and 3.29 ns at the fast, typical and slow corners (signoff sim of
