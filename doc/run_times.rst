@@ -25,8 +25,9 @@ CPU time, user and system        166.7 CPU-min    about 170 CPU-min
 Largest resident set             606 MiB
 ===============================  ===============  ===================
 
-The commits after d042747 change only the documents, the README and the
-pending list's text, which CI does not run, so the run stands for them.
+The commits after d042747 change only the documents, the README, the
+pending list's text and one comment in the bias schematic, none of which
+changes a simulated line, so the run stands for them.
 No other job ran on the machine while it ran.
 
 The earlier two-core runs, the same way on 2026-12-25: of commit 52755d7
