@@ -47,8 +47,11 @@ $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds circuit/%.spice
 # The bank and varactor fingers are merged into one instance each, and
 # couplings under 0.1 fF go to ground at both nets. These are the netlists
 # that the whole-circuit benches simulate (extracted in signoff/sacvco.toml).
-# Together the two steps took the one-band bench from 35 s to 14 s with the
-# same frequency and amplitude within 0.02 %.
+# Together the two steps took the one-band bench from 35 s to 14 s. They
+# are not equivalent to Magic's per-finger netlist: the kit's MOS model
+# divides the gate fringe capacitance by the finger count, so merging
+# lowers the open bank's capacitance and raises the upper bands. The
+# merged netlist, like the schematic, is the one that the figures need.
 $(BUILD)/merged/%.spice: $(BUILD)/extracted/%.spice scripts/merge_devices.tcl
 	tclsh scripts/merge_devices.tcl -ground 0.1f $< $@
 

@@ -411,3 +411,8 @@ another run is named.
      - blocker
      - Reference detector (base clamp, emitter bleed, mirror cascode); start-up kick on the reference node.
      - Met: 1.440 V, 1.432 V late (CI run of d042747).
+   * - 34
+     - The datasheet implied Magic's per-finger netlist; the benches merge bank and varactor fingers, which the kit's model gives less fringe capacitance.
+     - minor
+     - Datasheet sections 4 and 10 name the merged netlist; equivalence claim withdrawn.
+     - Documents only.
