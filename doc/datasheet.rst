@@ -459,9 +459,16 @@ The figures hold within these limits.
   fringe capacitance by the finger count, so the netlist that Magic
   writes, one device per finger, gives each open bank switch several
   times the fringe capacitance of the merged instance and lowers the upper
-  bands; with it coverage_high fails at the slow corner, and the 13.6 GHz
-  target ends out of vtune reach after calibration. The two netlists agree
-  in the lowest bands, where every switch is closed.
+  bands; with it coverage_high fails at the slow corner, so that the
+  13.6 GHz target ends out of vtune reach after calibration. Band 15 at
+  vdd - 0.1 V there reads 13.561 GHz with Magic's netlists of the bank and
+  varactor (tune's deck at the slow corner run for band 15 alone on the
+  circuits of commit d042747) against 13.914 GHz merged (CI run of commit
+  d042747). The two netlists come closer in the lowest bands, where every
+  switch is closed: band 0 there reads 11.229 and 11.414 GHz at the two
+  vtune ends with Magic's netlists (signoff sim of tune at the slow
+  corner, which reached band 8 before its 30-minute limit) against 11.237
+  and 11.445 GHz merged.
 - The macro as a whole is not drawn. Its top-level wiring is an estimated
   6 fF a side on the tank, and the undrawn blocks carry estimated wire
   loads.
