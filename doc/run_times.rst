@@ -39,6 +39,17 @@ section 9, "vco_core bench's off state with the emitter bleed"). Against
 the run of ac38900, this run's tune took 54.0 min instead of 50.2 and
 startup 34.3 min instead of 31.0 on the same settings.
 
+The later two-core run of commit 3bd7a22 (the merged-netlist note in
+the datasheet and the build's comment, no simulated line changed), the
+same way on 2026-12-25 from 22:10:58 to 23:34:40 UTC, passed in
+83 min 42 s and 155.7 CPU-min, with every row's figure equal to those of
+the run of d042747 (the datasheet's row tables regenerated from it
+compare equal) and the planted faults caught (3 of 3, 764 s). Beside it,
+outside its two cores, a signoff sim of tune at the slow corner with
+Magic's netlists of the bank and varactor ran on cores 4 to 7 until
+23:02, and one ngspice run of its band 15 on cores 4 and 5 until 23:11.
+In it tune took 51.2 min, startup 31.7, pnoise 18.7 and model 21.2.
+
 2 Bench times
 =============
 
