@@ -26,8 +26,9 @@ Largest resident set             606 MiB
 ===============================  ===============  ===================
 
 The commits after d042747 change only the documents, the README, the
-pending list's text and one comment in the bias schematic, none of which
-changes a simulated line, so the run stands for them.
+pending list's text and comments in the bias schematic and the
+Makefile, none of which changes a simulated line or a build step, so the
+run stands for them.
 No other job ran on the machine while it ran.
 
 The earlier two-core runs, the same way on 2026-12-25: of commit 52755d7
