@@ -50,10 +50,9 @@ $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds circuit/%.spice
 # Together the two steps took the one-band bench from 35 s to 14 s. They
 # are not equivalent to Magic's per-finger netlist: the kit's MOS model
 # divides the gate fringe capacitance by the finger count, so merging
-# lowers the open bank's capacitance and raises the upper bands: band 15
-# at vdd - 0.1 V at the slow corner reads 13.914 GHz merged and 13.561 GHz
-# from Magic's netlists (tune's deck on the circuits of commit d042747).
-# The merged netlist, like the schematic, is the one that the figures need.
+# lowers the open bank's capacitance and raises the upper bands (sacvco
+# datasheet, section 10, gives the figures). The merged netlist, like the
+# schematic, is the one that the figures need.
 $(BUILD)/merged/%.spice: $(BUILD)/extracted/%.spice scripts/merge_devices.tcl
 	tclsh scripts/merge_devices.tcl -ground 0.1f $< $@
 

@@ -33,8 +33,8 @@ XRf     iref    vbt     gnd     rppd w=1u l=3.6u b=0
 * the pin, the base line settled within 10 mV in 4.1, 3.4 and 3.2 ns at
 * the fast, typical and slow corners, against 6.6, 5.6 and 5.3 ns
 * without it. The diode takes any excess when the pin carries little
-* capacitance. XCk, some 0.15 pF (an estimate from its area), is some
-* 1 Mohm at 1 MHz, from vcc to a node of 7 kohm.
+* capacitance. XCk, 0.15 pF (an ac run of the kit's MIM model at the
+* typical corner), is some 1 Mohm at 1 MHz, from vcc to a node of 7 kohm.
 XCk     iref    vcc     cap_cmim w=10u l=10u
 
 * replica base bias

@@ -56,8 +56,8 @@ In it tune took 51.2 min, startup 31.7, pnoise 18.7 and model 21.2.
 
 signoff ran at most two jobs at once on the two cores. The table gives
 each run's elapsed time, from its run folder's oldest file to its latest
-file. The tcltest suite ran beside the sign-off at its start, so the
-first tune runs' elapsed times are above their CPU times.
+file. The tcltest suite ran beside the sign-off at its start and shared
+the two cores with the first tune runs; their CPU times were not read.
 
 The cold runs at high supply (-20 C, 2.75 V and 1.32 V) are those of the
 rows vce_peak_cold_high and vce_peak_cold_high_whole, and the model's
